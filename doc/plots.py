@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Plots for the README and the datasheet, from the runs that `make plots` names."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from rajtik import bands, lock, waveform  # noqa: E402
+
+F_REF = 50e6
+
+
+def tuning(log_path, out_path, vdd):
+    text = pathlib.Path(log_path).read_text()
+    points = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        parts = name.strip().split("_")
+        if len(parts) == 4 and parts[0] == "tune" and parts[1].startswith("b"):
+            points.setdefault(int(parts[1][1:]), []).append((int(parts[2]) / 1000, float(value)))
+    if len(points) != 8:
+        raise SystemExit(f"plots: {log_path} holds {len(points)} bands of tune_bK_MILLIVOLTS lines, 8 needed")
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for band in sorted(points):
+        vint, freq = np.array(sorted(points[band])).T
+        axes.plot(vint, freq, marker=".", label=f"band {band}")
+    for fraction, style in ((0.30, "-"), (0.34, ":"), (0.66, ":"), (0.70, "-")):
+        axes.axvline(fraction * vdd, color="grey", linestyle=style, linewidth=0.8)
+    for limit in (400, 600):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vint (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Tuning curves, typical corner, schematic", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out_path)
+
+
+def lock_transient(data_path, out_path, vdd):
+    data = waveform.read_wrdata(data_path)
+    t = waveform.vector(data, "time")
+    ref = waveform.crossings(t, waveform.vector(data, "ref"), vdd / 2)
+    fb = waveform.crossings(t, waveform.vector(data, "fb"), vdd / 2)
+    nearest, errors = lock.phase_errors(ref, fb)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=110)
+    top.plot(fb * 1e6, errors * 1e12, marker=".", markersize=3)
+    top.axhline(100, color="black", linestyle="--", linewidth=0.8)
+    top.axhline(-100, color="black", linestyle="--", linewidth=0.8)
+    top.set_ylabel("phase error (ps)")
+    top.set_ylim(-1200, 400)
+    top.grid(alpha=0.3)
+    bottom.plot(t * 1e6, waveform.vector(data, "xpll.vint"), label="vint")
+    bottom.plot(t * 1e6, waveform.vector(data, "xpll.vprop"), label="vprop", linewidth=0.6)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    top.set_title("Lock from a 1 ns step, 600 MHz, typical, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out_path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("source")
+    parser.add_argument("output")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    args = parser.parse_args()
+    if args.kind == "tuning":
+        tuning(args.source, args.output, args.vdd)
+    else:
+        lock_transient(args.source, args.output, args.vdd)
+
+
+if __name__ == "__main__":
+    main()

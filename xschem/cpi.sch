@@ -1,0 +1,301 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -780 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -760 0 0 {name=p3 lab=UP}
+C {ipin.sym} -400 -740 0 0 {name=p4 lab=UPB}
+C {ipin.sym} -400 -720 0 0 {name=p5 lab=DN}
+C {ipin.sym} -400 -700 0 0 {name=p6 lab=DNB}
+C {ipin.sym} -400 -680 0 0 {name=p7 lab=HOLD}
+C {ipin.sym} -400 -660 0 0 {name=p8 lab=PRESET1}
+C {ipin.sym} -400 -640 0 0 {name=p9 lab=PRESET0}
+C {ipin.sym} -400 -620 0 0 {name=p10 lab=TRIM3}
+C {ipin.sym} -400 -600 0 0 {name=p11 lab=TRIM2}
+C {ipin.sym} -400 -580 0 0 {name=p12 lab=TRIM1}
+C {ipin.sym} -400 -560 0 0 {name=p13 lab=TRIM0}
+C {ipin.sym} -400 -540 0 0 {name=p14 lab=IREF}
+C {ipin.sym} -400 -520 0 0 {name=p15 lab=VTL}
+C {ipin.sym} -400 -500 0 0 {name=p16 lab=VMID}
+C {ipin.sym} -400 -480 0 0 {name=p17 lab=VTH}
+C {iopin.sym} -400 -460 0 0 {name=p18 lab=VINT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=NREF}
+C {lab_pin.sym} -20 0 0 0 {name=l20 lab=IREF}
+C {lab_pin.sym} 20 30 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l22 lab=VSS}
+T {copy of the iref diode, 5 ua} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l23 lab=PDG}
+C {lab_pin.sym} 380 0 0 0 {name=l24 lab=HOLDB}
+C {lab_pin.sym} 420 30 0 1 {name=l25 lab=NREF}
+C {lab_pin.sym} 420 0 0 1 {name=l26 lab=VSS}
+T {hold opens the reference} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l27 lab=PDG}
+C {lab_pin.sym} 780 0 0 0 {name=l28 lab=HOLDB}
+C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 820 0 0 1 {name=l30 lab=VDD}
+T {minimum, static pull-up} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=PDG}
+C {lab_pin.sym} 1180 0 0 0 {name=l32 lab=PDG}
+C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1220 0 0 1 {name=l34 lab=VDD}
+T {16 fingers of 1u/4u, one over the base to take out the 6 percent the iref copy gains from its drain} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=4u w=15u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l35 lab=NDG}
+C {lab_pin.sym} 1580 0 0 0 {name=l36 lab=PDG}
+C {lab_pin.sym} 1620 -30 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1620 0 0 1 {name=l38 lab=VDD}
+T {15 base units} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l39 lab=TD0}
+C {lab_pin.sym} 1980 0 0 0 {name=l40 lab=PDG}
+C {lab_pin.sym} 2020 -30 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 2020 0 0 1 {name=l42 lab=VDD}
+T {1 unit} 2060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l43 lab=NDG}
+C {lab_pin.sym} -20 260 0 0 {name=l44 lab=TB0}
+C {lab_pin.sym} 20 230 0 1 {name=l45 lab=TD0}
+C {lab_pin.sym} 20 260 0 1 {name=l46 lab=VDD}
+T {pmos switch, an nmos one starves at ss and 125 c} 60 200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 260 0 0 {name=x10 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 360 260 0 0 {name=l47 lab=TRIM0}
+C {lab_pin.sym} 440 260 0 1 {name=l48 lab=TB0}
+T {minimum, static} 460 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M8 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 290 0 1 {name=l49 lab=TD1}
+C {lab_pin.sym} 780 260 0 0 {name=l50 lab=PDG}
+C {lab_pin.sym} 820 230 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 820 260 0 1 {name=l52 lab=VDD}
+T {2 units} 860 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 1 {name=l53 lab=NDG}
+C {lab_pin.sym} 1180 260 0 0 {name=l54 lab=TB1}
+C {lab_pin.sym} 1220 230 0 1 {name=l55 lab=TD1}
+C {lab_pin.sym} 1220 260 0 1 {name=l56 lab=VDD}
+T {same as M7} 1260 200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 260 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1560 260 0 0 {name=l57 lab=TRIM1}
+C {lab_pin.sym} 1640 260 0 1 {name=l58 lab=TB1}
+T {same as x10} 1660 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 260 0 0 {name=M10 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 1 {name=l59 lab=TD2}
+C {lab_pin.sym} 1980 260 0 0 {name=l60 lab=PDG}
+C {lab_pin.sym} 2020 230 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2020 260 0 1 {name=l62 lab=VDD}
+T {4 units} 2060 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 1 {name=l63 lab=NDG}
+C {lab_pin.sym} -20 520 0 0 {name=l64 lab=TB2}
+C {lab_pin.sym} 20 490 0 1 {name=l65 lab=TD2}
+C {lab_pin.sym} 20 520 0 1 {name=l66 lab=VDD}
+T {same as M7} 60 460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 520 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 360 520 0 0 {name=l67 lab=TRIM2}
+C {lab_pin.sym} 440 520 0 1 {name=l68 lab=TB2}
+T {same as x10} 460 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=M12 l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 550 0 1 {name=l69 lab=TD3}
+C {lab_pin.sym} 780 520 0 0 {name=l70 lab=PDG}
+C {lab_pin.sym} 820 490 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 820 520 0 1 {name=l72 lab=VDD}
+T {8 units} 860 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 550 0 1 {name=l73 lab=NDG}
+C {lab_pin.sym} 1180 520 0 0 {name=l74 lab=TB3}
+C {lab_pin.sym} 1220 490 0 1 {name=l75 lab=TD3}
+C {lab_pin.sym} 1220 520 0 1 {name=l76 lab=VDD}
+T {same as M7} 1260 460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 520 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1560 520 0 0 {name=l77 lab=TRIM3}
+C {lab_pin.sym} 1640 520 0 1 {name=l78 lab=TB3}
+T {same as x10} 1660 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M14 l=8u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 490 0 1 {name=l79 lab=NDG}
+C {lab_pin.sym} 1980 520 0 0 {name=l80 lab=NDG}
+C {lab_pin.sym} 2020 550 0 1 {name=l81 lab=S14}
+C {lab_pin.sym} 2020 520 0 1 {name=l82 lab=VSS}
+T {7 fingers of 2u/8u, 1 ua each at trim 6, wide for a low saturation voltage} 2060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l83 lab=SD}
+C {lab_pin.sym} -20 780 0 0 {name=l84 lab=NDG}
+C {lab_pin.sym} 20 810 0 1 {name=l85 lab=S15}
+C {lab_pin.sym} 20 780 0 1 {name=l86 lab=VSS}
+T {2 fingers, 2 ua at trim 6} 60 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=M16 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 750 0 1 {name=l87 lab=PUG}
+C {lab_pin.sym} 380 780 0 0 {name=l88 lab=NDG}
+C {lab_pin.sym} 420 810 0 1 {name=l89 lab=S16}
+C {lab_pin.sym} 420 780 0 1 {name=l90 lab=VSS}
+T {same as the down source} 460 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=R1 w=3.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l91 lab=S14}
+C {lab_pin.sym} 800 810 0 0 {name=l92 lab=VSS}
+T {100 kohm for each finger, 0.1 v at 1 ua, cuts the strong nmos dibl by about four} 860 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=R2 w=1u l=191u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 0 {name=l93 lab=S15}
+C {lab_pin.sym} 1200 810 0 0 {name=l94 lab=VSS}
+T {2 percent short, centres down on up at vmid where the up copy sees more drain voltage} 1260 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=R3 w=1u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1600 750 0 0 {name=l95 lab=S16}
+C {lab_pin.sym} 1600 810 0 0 {name=l96 lab=VSS}
+T {same as R1 per finger} 1660 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M17 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 810 0 1 {name=l97 lab=PUG}
+C {lab_pin.sym} 1980 780 0 0 {name=l98 lab=PUG}
+C {lab_pin.sym} 2020 750 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 2020 780 0 1 {name=l100 lab=VDD}
+T {4u/4u fingers, 1 ua each} 2060 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M18 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l101 lab=SU}
+C {lab_pin.sym} -20 1040 0 0 {name=l102 lab=PUG}
+C {lab_pin.sym} 20 1010 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 20 1040 0 1 {name=l104 lab=VDD}
+T {same as its diode} 60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1040 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l105 lab=NDG}
+C {lab_pin.sym} 380 1040 0 0 {name=l106 lab=HOLD}
+C {lab_pin.sym} 420 1070 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 420 1040 0 1 {name=l108 lab=VSS}
+T {minimum, static pull-down} 460 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 1 {name=l109 lab=PUG}
+C {lab_pin.sym} 780 1040 0 0 {name=l110 lab=HOLDB}
+C {lab_pin.sym} 820 1010 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 820 1040 0 1 {name=l112 lab=VDD}
+T {minimum, static pull-up} 860 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l113 lab=VINT}
+C {lab_pin.sym} 1180 1040 0 0 {name=l114 lab=UPB}
+C {lab_pin.sym} 1220 1010 0 1 {name=l115 lab=SU}
+C {lab_pin.sym} 1220 1040 0 1 {name=l116 lab=VDD}
+T {small, to keep charge sharing low} 1260 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=l117 lab=VINT}
+C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=DN}
+C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=SD}
+C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=VSS}
+T {small, drop under 20 mv at the window edge} 1660 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1070 0 1 {name=l121 lab=VDUM}
+C {lab_pin.sym} 1980 1040 0 0 {name=l122 lab=UP}
+C {lab_pin.sym} 2020 1010 0 1 {name=l123 lab=SU}
+C {lab_pin.sym} 2020 1040 0 1 {name=l124 lab=VDD}
+T {dummy path, same size} 2060 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l125 lab=VDUM}
+C {lab_pin.sym} -20 1300 0 0 {name=l126 lab=DNB}
+C {lab_pin.sym} 20 1330 0 1 {name=l127 lab=SD}
+C {lab_pin.sym} 20 1300 0 1 {name=l128 lab=VSS}
+T {same as M23} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M30 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l129 lab=TAIL}
+C {lab_pin.sym} 380 1300 0 0 {name=l130 lab=IREF}
+C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
+T {tail 5 ua, sinks a whole steered current} 460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=OA}
+C {lab_pin.sym} 780 1300 0 0 {name=l134 lab=VINT}
+C {lab_pin.sym} 820 1330 0 1 {name=l135 lab=TAIL}
+C {lab_pin.sym} 820 1300 0 1 {name=l136 lab=VSS}
+T {wide for low input threshold} 860 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l137 lab=VDUM}
+C {lab_pin.sym} 1180 1300 0 0 {name=l138 lab=VDUM}
+C {lab_pin.sym} 1220 1330 0 1 {name=l139 lab=TAIL}
+C {lab_pin.sym} 1220 1300 0 1 {name=l140 lab=VSS}
+T {same as M31} 1260 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=M33 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1330 0 1 {name=l141 lab=OA}
+C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=OA}
+C {lab_pin.sym} 1620 1270 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 1620 1300 0 1 {name=l144 lab=VDD}
+T {mirror load, l=1u for gain} 1660 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=M34 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1330 0 1 {name=l145 lab=VDUM}
+C {lab_pin.sym} 1980 1300 0 0 {name=l146 lab=OA}
+C {lab_pin.sym} 2020 1270 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 2020 1300 0 1 {name=l148 lab=VDD}
+T {same as M33} 2060 1240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1560 0 0 {name=l149 lab=HOLD}
+C {lab_pin.sym} 40 1560 0 1 {name=l150 lab=HOLDB}
+T {minimum, static} 60 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1560 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 360 1560 0 0 {name=l151 lab=PRESET1}
+C {lab_pin.sym} 440 1560 0 1 {name=l152 lab=P1B}
+T {minimum, static} 460 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 1560 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 760 1560 0 0 {name=l153 lab=PRESET0}
+C {lab_pin.sym} 840 1560 0 1 {name=l154 lab=P0B}
+T {minimum, static} 860 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1140 1540 0 0 {name=l155 lab=P1B}
+C {lab_pin.sym} 1140 1580 0 0 {name=l156 lab=PRESET0}
+C {lab_pin.sym} 1260 1560 0 1 {name=l157 lab=SMB}
+T {minimum, static} 1260 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 1560 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1560 1560 0 0 {name=l158 lab=SMB}
+C {lab_pin.sym} 1640 1560 0 1 {name=l159 lab=SM}
+T {minimum, static} 1660 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2000 1560 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1940 1540 0 0 {name=l160 lab=PRESET1}
+C {lab_pin.sym} 1940 1580 0 0 {name=l161 lab=P0B}
+C {lab_pin.sym} 2060 1560 0 1 {name=l162 lab=SLB}
+T {minimum, static} 2060 1500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1820 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1820 0 0 {name=l163 lab=SLB}
+C {lab_pin.sym} 40 1820 0 1 {name=l164 lab=SL}
+T {minimum, static} 60 1760 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 1820 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 340 1800 0 0 {name=l165 lab=PRESET1}
+C {lab_pin.sym} 340 1840 0 0 {name=l166 lab=PRESET0}
+C {lab_pin.sym} 460 1820 0 1 {name=l167 lab=SHB}
+T {minimum, static} 460 1760 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 1820 0 0 {name=x9 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 760 1820 0 0 {name=l168 lab=SHB}
+C {lab_pin.sym} 840 1820 0 1 {name=l169 lab=SH}
+T {minimum, static} 860 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1820 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 1 {name=l170 lab=VMID}
+C {lab_pin.sym} 1180 1820 0 0 {name=l171 lab=SM}
+C {lab_pin.sym} 1220 1850 0 1 {name=l172 lab=VINT}
+C {lab_pin.sym} 1220 1820 0 1 {name=l173 lab=VSS}
+T {settles 12 pf within 1 us at mid-rail} 1260 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=M41 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1850 0 1 {name=l174 lab=VINT}
+C {lab_pin.sym} 1580 1820 0 0 {name=l175 lab=SMB}
+C {lab_pin.sym} 1620 1790 0 1 {name=l176 lab=VMID}
+C {lab_pin.sym} 1620 1820 0 1 {name=l177 lab=VDD}
+T {twice the nmos, equal drive at mid-rail} 1660 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1820 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1790 0 1 {name=l178 lab=VTL}
+C {lab_pin.sym} 1980 1820 0 0 {name=l179 lab=SL}
+C {lab_pin.sym} 2020 1850 0 1 {name=l180 lab=VINT}
+C {lab_pin.sym} 2020 1820 0 1 {name=l181 lab=VSS}
+T {same as M40} 2060 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M43 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=l182 lab=VINT}
+C {lab_pin.sym} -20 2080 0 0 {name=l183 lab=SLB}
+C {lab_pin.sym} 20 2050 0 1 {name=l184 lab=VTL}
+C {lab_pin.sym} 20 2080 0 1 {name=l185 lab=VDD}
+T {same as M41} 60 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2080 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2050 0 1 {name=l186 lab=VTH}
+C {lab_pin.sym} 380 2080 0 0 {name=l187 lab=SH}
+C {lab_pin.sym} 420 2110 0 1 {name=l188 lab=VINT}
+C {lab_pin.sym} 420 2080 0 1 {name=l189 lab=VSS}
+T {same as M40} 460 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2080 0 0 {name=M45 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2110 0 1 {name=l190 lab=VINT}
+C {lab_pin.sym} 780 2080 0 0 {name=l191 lab=SHB}
+C {lab_pin.sym} 820 2050 0 1 {name=l192 lab=VTH}
+C {lab_pin.sym} 820 2080 0 1 {name=l193 lab=VDD}
+T {same as M41} 860 2020 0 0 0.2 0.2 {}
