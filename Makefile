@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias pfd cpi cpp lpf vctl ring d2s div2 cnt cmpl cmph obuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test signoff clean loop loop-run plots
 
 all: netlists
 
@@ -32,3 +32,22 @@ loop: netlists
 
 signoff: netlists
 	signoff run signoff/rajtik.toml
+
+# plots for the datasheet: tuning curves from doc/tuning.sp, lock transient from a closed-loop run
+# (by default `make loop-run`; LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat takes signoff's)
+LOOP_DATA ?= build/loop/closed.dat
+
+plots: doc/img/tuning.png doc/img/lock.png
+
+doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists
+	@mkdir -p build/tuning
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/tuning/
+	cd build/tuning && ngspice -b ../../doc/tuning.sp > tuning.log 2>&1
+	python3 doc/plots.py tuning build/tuning/tuning.log $@
+
+loop-run: netlists
+	python3 benches/loop.py --folder build/loop
+
+doc/img/lock.png: doc/plots.py
+	test -f $(LOOP_DATA) || $(MAKE) loop-run
+	python3 doc/plots.py lock $(LOOP_DATA) $@

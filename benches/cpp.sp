@@ -1,7 +1,8 @@
 cpp bench: currents over the compliance range at three trim codes, forced steps into the filter
 .include $ROOT/spice/wl_cpp.spice
 .include $ROOT/spice/wl_lpf.spice
-.param dv=0 up=0 dn=0 fup=0 fdn=0 t3=0 t2=1 t1=1 t0=0
+.include $ROOT/spice/wl_vctl.spice
+.param dv=0 dvr=0 up=0 dn=0 fup=0 fdn=0 t3=0 t2=1 t1=1 t0=0
 
 vdd VDD 0 {vdd}
 
@@ -46,6 +47,22 @@ xwl2 0 VDD 0 VDD FUP FDN TRIM3 TRIM2 TRIM1 TRIM0 IREF VPROP 0 wl_cpp
 xlpf2 VDD 0 VINT VPROP lpf
 xwlf2 VINT VPROP 0 wl_lpf
 vint VINT 0 {0.5*vdd}
+
+* converter on the forced-step node, current read in one ring footer unit
+vmidc VMIDC 0 {0.5*vdd}
+ibias VDD NBIAS 20u
+xmbias NBIAS NBIAS 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xctl VDD 0 VINT VPROP VMIDC NBIAS VCN VCP vctl
+xwlctl VINT VPROP VMIDC NBIAS VCN VCP 0 wl_vctl
+xunit ICTL VCN 0 0 sg13_lv_nmos w=3u l=0.26u ng=1
+vunit ICTL 0 {0.5*vdd}
+
+* second converter with vprop from a source over the rails
+xctlr VDD 0 VINT VPR VMIDC NBIAS VCNR VCPR vctl
+xwlctlr VINT VPR VMIDC NBIAS VCNR VCPR 0 wl_vctl
+vpr VPR 0 {0.5*vdd+dvr}
+xunitr ICTLR VCNR 0 0 sg13_lv_nmos w=3u l=0.26u ng=1
+vunitr ICTLR 0 {0.5*vdd}
 
 .option method=trap
 .control
@@ -122,18 +139,52 @@ alterparam t0 = 0
 alterparam up = 0
 alterparam dn = 0
 alterparam dv = 0
+reset
+op
+let irest = abs(i(vunit))
+set irest_s = "$&irest"
 alterparam fup = 1
 reset
 op
 let fup_mv = (v(vprop) - 0.5 * v(vdd)) * 1e3
+let ifup = abs(i(vunit))
 set fup_s = "$&fup_mv"
+set ifup_s = "$&ifup"
 alterparam fup = 0
 alterparam fdn = 1
 reset
 op
 let vprop_fdn_mv = (v(vprop) - 0.5 * v(vdd)) * 1e3
+let ifdn = abs(i(vunit))
 let vprop_fup_mv = $fup_s
+let ictl_fup_pct = 100 * ($ifup_s / $irest_s - 1)
+let ictl_fdn_pct = 100 * (ifdn / $irest_s - 1)
 echo "vprop_fup_mv = $&vprop_fup_mv"
 echo "vprop_fdn_mv = $&vprop_fdn_mv"
+echo "ictl_fup_pct = $&ictl_fup_pct"
+echo "ictl_fdn_pct = $&ictl_fdn_pct"
+
+* converter with vprop at either rail: the pair's tail bounds the push
+alterparam fdn = 0
+reset
+op
+let irail = abs(i(vunitr))
+let half = 0.5 * v(vdd)
+set irail_s = "$&irail"
+set half_s = "$&half"
+alterparam dvr = $half_s
+reset
+op
+let itop = abs(i(vunitr))
+set itop_s = "$&itop"
+let low = -1 * $half_s
+alterparam dvr = $&low
+reset
+op
+let ibottom = abs(i(vunitr))
+let ictl_top_pct = 100 * ($itop_s / $irail_s - 1)
+let ictl_bottom_pct = 100 * (ibottom / $irail_s - 1)
+echo "ictl_top_pct = $&ictl_top_pct"
+echo "ictl_bottom_pct = $&ictl_bottom_pct"
 .endc
 .end

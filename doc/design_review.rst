@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A mid-rail rest of vprop adds so much floor that the band ratio falls to 1.31, and a low rest drives vprop below the pump's compliance during trim.
      - high
      - vprop rests at vmid through two equal rppd, and a degenerated pair adds 2 (vprop - vmid) / R with its tail bounding the push.
-     - cpp bench at TRIM 0, 6 and 15 (rows ``cpp_compliance_*``) and the osc bench's Kvp. The model's use of the fitted curve is not built yet.
+     - cpp bench at TRIM 0, 6 and 15 (row ``cpp_compliance``), the converter's response to the forced steps and to vprop at either rail (rows ``cpp_vctl_up``, ``cpp_vctl_down``, ``vctl_push_top``, ``vctl_push_bottom``), and the osc bench's Kvp (row ``osc_kvp``). The model's use of the fitted curve is not built yet.
    * - DR-4
      - Sixteen codes cannot span 0.5 to 2 in steps of 8% or less, and the count error then moves the bandwidth out of its row.
      - high
      - Both pumps scale as 15 + code units, one forced pair of counts at code 6 measures the gain, and the nearest code is computed.
-     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_*``, ``cpp_trim_*``). The bandwidth after trim, the logic case and the code-table test are not built yet (pending).
+     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_low``, ``cpi_trim_high``, ``cpp_trim_low``, ``cpp_trim_high``). The bandwidth after trim, the logic case and the code-table test are not built yet (pending).
    * - DR-5
      - Comparators clocked at REF/8 with 50% duty put sidebands of -28 dBc at 600 plus or minus 6.25 MHz.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A divider that drops pulses above 600 MHz makes the loop drive vint to the rail and stay there.
      - high
      - Every divider works up to the oscillator's highest frequency at its corner plus 20%.
-     - osc bench figure ``f_max_mhz`` and the div bench at 1.2 times that frequency (rows ``div_over_*``). The model start with vint at VDD is not built yet.
+     - osc bench row ``osc_highest`` (at most 2.5 GHz) and the div bench with d2s driven at 3 GHz (rows ``div_over_div2`` and ``div_over_counter``). The model start with vint at VDD is not built yet.
    * - DR-7
      - The kit flip-flop's reset path gives at least 0.45 ns of both-on time at the slow corner, above the 0.15 to 0.3 ns budget.
      - low
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan's own figures summed to 225 CPU-minutes and a 25-minute transistor loop.
      - medium
      - The transistor loop runs 1.5 us from a 1 ns phase error and starts from the preset search.
-     - The bench times of each CI run, given in the README.
+     - The bench times measured for the README. The transistor loop takes about 21 minutes on one core at typical.
    * - R-1
      - Every stage can settle at P = N with the stages at 1, 0, 1, 0, because four inversions are even. Only the cross-coupled pair breaks it, and its pull falls behind the starved current in the high bands.
      - high
      - The cross-coupled pair is sized for band 7 at the highest control current.
-     - osc bench figure ``start_ok`` (row ``osc_start``) at every corner and both temperature ends.
+     - osc bench row ``osc_start``, a run from that state with a few mV of imbalance in band 7 with vint at VDD, at every corner and both temperature ends.
    * - R-2
      - A duty bench driven from an ideal 50% source hides the ring's own duty error.
      - medium
@@ -66,4 +66,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - d2s has no speed requirement, though a fast part asks 909 MHz of it on the first search trial.
      - high
      - d2s is held to the dividers' limit, the highest oscillator frequency plus 20%.
-     - div bench rows ``div_over_*``, which drive d2s with the ring's swing.
+     - div bench rows ``div_over_div2`` and ``div_over_counter``, which drive d2s at 3 GHz from a source with less swing than the ring gives (0.2 to 1.0 V).

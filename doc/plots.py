@@ -24,12 +24,12 @@ def tuning(log_path, out_path, vdd):
     text = pathlib.Path(log_path).read_text()
     points = {}
     for line in text.splitlines():
-        name, _, value = line.partition("=")
-        parts = name.strip().split("_")
-        if len(parts) == 4 and parts[0] == "tune" and parts[1].startswith("b"):
-            points.setdefault(int(parts[1][1:]), []).append((int(parts[2]) / 1000, float(value)))
-    if len(points) != 8:
-        raise SystemExit(f"plots: {log_path} holds {len(points)} bands of tune_bK_MILLIVOLTS lines, 8 needed")
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "tune":
+            band, vint, freq = int(float(fields[1])), float(fields[2]), float(fields[3]) / 1e6
+            points.setdefault(band, []).append((vint, freq))
+    if len(points) != 8 or any(len(curve) < 3 for curve in points.values()):
+        raise SystemExit(f"plots: {log_path} holds no full table of 'tune BAND VINT FREQ' lines")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for band in sorted(points):

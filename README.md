@@ -1,0 +1,76 @@
+# Rajtik
+
+Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. It multiplies a 50 MHz reference to 400, 500 or 600 MHz (N = 8, 10 or 12), drives the lane driver's differential input, and gives a monitor tap at an eighth of the output. The loop is a dual-path charge-pump PLL around a four-stage differential ring with a cross-coupled NMOS pair in each stage and eight overlapping bands. Every analog block is a transistor circuit of kit devices, drawn as an xschem schematic, and the loop is closed on those transistors in ngspice.
+
+```
+ REF ──►┌─────┐ up/dn ┌─────┐ vint ┌──────────┐ vcn,vcp ┌──────┐ P2/N2 ┌──────┐
+        │ pfd ├──────►│ cpi ├─────►│          ├────────►│ ring ├──────►│ obuf ├──► CKP/CKN
+ FB ───►│     ├──┐    └─────┘      │   vctl   │         └──┬───┘       └──────┘
+        └─────┘  │    ┌─────┐      │          │            │ P0/N0
+                 └───►│ cpp ├─────►│  vprop   │         ┌──▼──┐  ┌──────┐  ┌─────┐
+                      └─────┘      └──────────┘         │ d2s ├─►│ div2 ├─►│ cnt ├──► FB
+                  lpf: C1 on vint, Rp and C2 on vprop   └─────┘  └──┬───┘  └─────┘
+   cmpl, cmph: vint against vtl and vth at REF/8                    └─► div2 ─► div2 ──► TAP
+   bias: beta multiplier, rppd ladder (vtl, vmid, vth), pump reference
+```
+
+The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 2.4 pF of ripple filtering, and vctl adds twice its offset from vmid to the oscillator current, so Kvp is twice Kvi. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet) and comes from the named bench through `signoff run signoff/rajtik.toml`. The loop row is the whole transistor deck, with nothing behavioural in it.
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| lowest band at the window's bottom (MHz) | ≤ 400 | 300.5 | 278.1 | 325.0 | osc, worse of -40 and 125 °C |
+| highest band at the window's top (MHz) | ≥ 600 | 1268.6 | 1048.2 | 1500.9 | osc, worse of -40 and 125 °C |
+| least overlap of adjacent bands (%) | ≥ 5 | 74.1 | 67.8 | 80.9 | osc, worse of -40 and 125 °C |
+| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 333.3 / 1205.7 | 306.9 / 998.7 | 361.2 / 1423.2 | osc, worse of -40 and 125 °C |
+| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.2 | 5.5 | 1.8 | drift |
+| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.5 to 49.7 | 48.6 to 50.0 | 48.4 to 49.5 | obuf, driven by ring and vctl |
+| largest phase error, last ten REF cycles (ps) | ≤ 100 | 4.1 | 20.7 | 13.1 | loop |
+| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 39.2 | 32.9 | -27.4 | loop |
+| reference spur at 600 MHz (dBc) | ≤ -32 | -55.0 | -65.0 | -52.7 | loop, comparators clocked at REF/8 |
+| power at 600 MHz, buffer included (mW) | ≤ 14 | 2.43 | 2.00 | 2.97 | loop (limit at typ only) |
+| model against transistors, phase step (%) | ≤ 20 | none | none | none | needs the model |
+
+The loop row comes from `signoff run signoff/rajtik.toml` of this revision (bench `loop`), which chose band 2 with vint preset to 0.587 V at typ, band 3 at 0.545 V at slow and band 1 at 0.636 V at fast. The typical closed loop took 18.7 minutes on one core, of which 16.1 were the closed-loop run itself. The other rows come from the same run. The project's own rows for each block (bias, detector, pumps, converter, dividers, comparators, buffer) are in `signoff/rajtik.toml`, and the ones that miss are listed in `signoff/pending`.
+
+![tuning curves](doc/img/tuning.png)
+
+The tuning curves are from `doc/tuning.sp` at the typical corner (`make plots`, schematic). The lock transient below is from the typical loop run of the same sign-off run (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, schematic).
+
+![lock transient](doc/img/lock.png)
+
+The model, the logic, the noise budget, the layout and the monitor are not built yet, so bandwidth, peaking, random jitter, the temperature ramps, cold start and the logic and flow rows have no figure. They stand in `signoff/pending` with every other unmet row.
+
+## Use
+
+The project needs the `signoff` command, ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make netlists` | writes `build/netlist/NAME.spice` for the thirteen leaf cells from `xschem/` |
+| `make loop` | the closed loop at 600 MHz on transistors, typical corner, through `signoff sim` (about 20 minutes on one core) |
+| `make test` | the Python tests of the measurement code (`python3 -m pytest -q tests`) |
+| `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
+| `make plots` | the tuning curves (`doc/tuning.sp`) and the lock transient (`make loop-run`), written to `doc/img/` by `doc/plots.py` |
+
+`.ci/run` installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: bias, pfd, cpi, cpp, lpf, vctl, ring (with `ring_stage`), d2s, div2, cnt, cmpl, cmph, obuf |
+| `spice/rajtik_pll.spice` | top level, joining the leaves |
+| `spice/wl_NAME.spice` | estimated wire load of each leaf, dropped once that leaf is drawn |
+| `benches/` | one ngspice deck per block, `ring_loads.spice` (the ring's real next stages) and `loop.py`, the closed-loop bench |
+| `rajtik/` | measurement code: waveforms, duty cycle, band table, reference spur, lock figures |
+| `aid/stand_ins.spice` | behavioural stand-ins with the leaves' ports, used only as a design aid (`python3 benches/loop.py --aid all`) |
+| `signoff/` | `rajtik.toml` (cells, benches, project rows), `rajtik.limits.toml` (the locked corners and limits) and `pending` |
+| `doc/` | design review, design notes, plots and their generator |
+
+## Loop bench
+
+`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at 600 MHz. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 1.5 µs at N = 12, with the comparators clocked at REF/8. The method is trap with at most 33 ps a step (50 steps a cycle). The figures are taken from the last ten reference cycles, and the spur from the last four periods of REF/8 (640 ns).
