@@ -35,7 +35,7 @@ xoutput p2 n2 vddl 0 output_load
 
 .ic v(p0)={vdd} v(n0)=0 v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}
 
-.option method=trap noinit
+.option method=trap noinit noopiter
 
 .control
 set num_threads=1
@@ -55,6 +55,8 @@ let bands = vector(3) * 0
 let bands[1] = 3
 let bands[2] = 7
 
+let tsettle = 6e-9
+let twindow = 18e-9
 let ib = 0
 while ib < 3
   let bb = bands[ib]
@@ -64,13 +66,17 @@ while ib < 3
   alter vb2 dc = $&bit2
   alter vb1 dc = $&bit1
   alter vb0 dc = $&bit0
+
+  * step and window scale with the band current
+  let tstep = 15e-12 * 13 / (6 + bb)
+  let tend = tsettle + twindow * 6 / (6 + bb)
   let it = 0
   while it < 3
     let tc = temps[it]
     option temp = $&tc
-    tran 15p 24n 0 15p
-    meas tran t1 when v(p0)=v(n0) rise=1 td=6n
-    meas tran t2 when v(p0)=v(n0) rise=2 td=6n
+    tran $&tstep $&tend 0 $&tstep
+    meas tran t1 when v(p0)=v(n0) rise=1 td=$&tsettle
+    meas tran t2 when v(p0)=v(n0) rise=2 td=$&tsettle
     meas tran tl when v(p0)=v(n0) rise=last
     let fr = floor((tl - t1) / (t2 - t1) + 0.5) / (tl - t1)
     set keep_f = "$&fr"

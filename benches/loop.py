@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop of rajtik_pll on transistors at one corner.
-
-Under signoff it runs as the command bench `loop` and reads the corner from
-SIGNOFF_HEADER and SIGNOFF_NETLIST. Run by hand it takes the typical corner
-and the netlists in build/netlist, and --aid swaps blocks for the behavioural
-stand-ins in aid/stand_ins.spice.
-"""
+"""Closed loop of rajtik_pll at 600 MHz from a 1 ns phase step."""
 
 import argparse
 import os
@@ -57,6 +51,8 @@ rtiewhi WHI VSS 1meg
 
 
 class Corner:
+    """The corner signoff gives, or the typical one with build/netlist when run by hand."""
+
     def __init__(self, args):
         self.header_file = os.environ.get("SIGNOFF_HEADER")
         self.netlist_file = os.environ.get("SIGNOFF_NETLIST")

@@ -1,6 +1,6 @@
 * osc: ring and vctl tuning curves per band, gains at vmid, start from the common-mode state
 
-.param b2=0 b1=0 b0=0 kint=0.5 kprop=0.5 icm=0
+.param icm=0
 
 * supplies, split so ring and converter power read apart
 vring vddr 0 {vdd}
@@ -10,13 +10,14 @@ vconv vddc 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
-vint vint_src 0 {kint*vdd}
+* controls are gains on vddc, so alter sets them as fractions of vdd without a reset
+eint vint_src 0 vddc 0 0.5
 rint vint_src vint 1k
-vprop vprop_src 0 {kprop*vdd}
+eprop vprop_src 0 vddc 0 0.5
 rprop vprop_src vprop 1k
-vb2 band2 0 {b2*vdd}
-vb1 band1 0 {b1*vdd}
-vb0 band0 0 {b0*vdd}
+eb2 band2 0 vddc 0 0
+eb1 band1 0 vddc 0 0
+eb0 band0 0 vddc 0 0
 
 * device under test
 xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
@@ -41,16 +42,16 @@ xoutput p2 n2 vddl 0 output_load
 + v(p2)={vdd} v(n2)={vdd*icm}
 + v(p3)=0 v(n3)={vdd*(1-icm)}
 
-.option method=trap noinit
+.option method=trap noinit noopiter
 
 .control
 set num_threads=1
 
 * run table: band, vint and vprop as fractions of vdd, common-mode start
-let rband = vector(21) * 0
-let rint = vector(21) * 0
-let rprop = vector(21) * 0 + 0.5
-let ricm = vector(21) * 0
+let rband = vector(24) * 0
+let rint = vector(24) * 0 + 0.5
+let rprop = vector(24) * 0 + 0.5
+let ricm = vector(24) * 0
 let k = 0
 while k < 8
   let rband[2*k] = k
@@ -73,12 +74,20 @@ let freq = vector(25) * 0
 let pring = vector(25) * 0
 let pconv = vector(25) * 0
 
-* first run is long and sets the time step of the others
+* first run, at a finer step, sets the time step of the others
 let fref = 300e6
-let i = 0
-let nrun = 20
-while i < nrun + 4
-  if i = nrun
+
+* the common-mode start runs last because only it needs a reset, which loads its .ic
+let order = vector(24)
+let order[19] = 20
+let order[20] = 21
+let order[21] = 22
+let order[22] = 23
+let order[23] = 19
+let n = 0
+while n < 24
+  let i = order[n]
+  if n = 19
     * gains around vmid in the band nearest 600 MHz, judged by the mean of its window ends
     let best = 0
     let err = 1e12
@@ -91,10 +100,6 @@ while i < nrun + 4
       end
       let k = k + 1
     end
-    let rband = vector(25) * 0
-    let rint = vector(25) * 0 + 0.5
-    let rprop = vector(25) * 0 + 0.5
-    let ricm = vector(25) * 0
     let rband[20] = best
     let rband[21] = best
     let rband[22] = best
@@ -111,27 +116,33 @@ while i < nrun + 4
   let vi = rint[i]
   let vp = rprop[i]
   let cm = ricm[i]
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  alterparam kint = $&vi
-  alterparam kprop = $&vp
-  alterparam icm = $&cm
-  reset
+  if cm = 1
+    alterparam icm = 1
+    reset
+  end
+  alter eb2 gain = $&bit2
+  alter eb1 gain = $&bit1
+  alter eb0 gain = $&bit0
+  alter eint gain = $&vi
+  alter eprop gain = $&vp
 
   * expected frequency from the linear law, capped where vint leaves the window
+  * and where the proportional pair saturates at 35% of the vmid current
   let vlin = vi
   if vlin > 0.84
     let vlin = 0.84
   end
-  let fexp = fref * (6 + bb) / 6 * (vlin + 0.1 + 2 * (vp - 0.5)) / 0.4
-  if i = 0
-    let tstep = 20e-12
-    let tend = 40e-9
-  else
-    let tstep = 1 / (60 * fexp)
-    let tend = 5e-9 + 8 / fexp
+  let vpl = 2 * (vp - 0.5)
+  if vpl > 0.21
+    let vpl = 0.21
   end
+  let fexp = fref * (6 + bb) / 6 * (vlin + 0.1 + vpl) / 0.4
+  let nstep = 60
+  if i = 0
+    let nstep = 120
+  end
+  let tstep = 1 / (nstep * fexp)
+  let tend = 5e-9 + 8 / fexp
   tran $&tstep $&tend 0 $&tstep
 
   let vdd_now = v(vddr)[0]
@@ -175,7 +186,7 @@ while i < nrun + 4
   if i = 0
     let fref = freq[0]
   end
-  let i = i + 1
+  let n = n + 1
 end
 
 let f_b0_wl_mhz = freq[0] / 1e6

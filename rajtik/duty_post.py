@@ -1,15 +1,8 @@
-import os
 import sys
 
 from rajtik.duty import duty_cycle_pct
+from rajtik.post import environment, run_file
 from rajtik.waveform import read_wrdata, vector
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"environment variable {name} is not set")
-    return value
 
 
 def measure(vectors, name, vdd, path):
@@ -22,12 +15,12 @@ def measure(vectors, name, vdd, path):
 
 def main():
     try:
-        path = os.path.join(environment("SIGNOFF_DIR"), "obuf.dat")
         text = environment("SIGNOFF_VDD")
         try:
             vdd = float(text)
         except ValueError:
             raise ValueError(f"SIGNOFF_VDD is not a number: {text}") from None
+        path = run_file("obuf.dat")
 
         vectors = read_wrdata(path)
         duty_p = measure(vectors, "outp", vdd, path)

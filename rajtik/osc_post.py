@@ -1,7 +1,7 @@
-import os
 import sys
 
 from rajtik.bands import min_overlap_pct, read_band_table, read_figures
+from rajtik.post import run_file
 
 
 def check_inside(name, value, low, high, source):
@@ -13,12 +13,7 @@ def check_inside(name, value, low, high, source):
 
 def main():
     try:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise ValueError("environment variable SIGNOFF_DIR is not set")
-        path = os.path.join(directory, "run.log")
-        if not os.path.isfile(path):
-            raise ValueError(f"{path}: file not found")
+        path = run_file("run.log")
         with open(path) as handle:
             text = handle.read()
 

@@ -4,31 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {beta multiplier} -120 -90 0 0 0.3 0.3 {}
+T {beta multiplier, biases the amplifier tail} -120 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NBIAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NBIAS}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ncore}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ncore}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {nbias diode, 10 ua} 40 40 0 0 0.2 0.2 {}
+T {core nmos diode, 10 ua} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=PBIAS}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=NBIAS}
+C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=pcore}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ncore}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=degen}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VSS}
 T {four units of mn1} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=NBIAS}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pcore}
+C {lab_pin.sym} 540 30 0 1 {name=l11 lab=ncore}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VDD}
 T {same as mp2} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=PBIAS}
-C {lab_pin.sym} 800 30 0 1 {name=l15 lab=PBIAS}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pcore}
+C {lab_pin.sym} 800 30 0 1 {name=l15 lab=pcore}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VDD}
-T {pbias diode, 10 ua} 820 40 0 0 0.2 0.2 {}
+T {core pmos diode, 10 ua} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 w=0.5u l=19.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=degen}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=VSS}
@@ -42,16 +42,16 @@ C {lab_pin.sym} 20 220 0 1 {name=l22 lab=VDD}
 T {weak pull-up, 0.9 ua} 40 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l23 lab=kick}
-C {lab_pin.sym} 240 220 0 0 {name=l24 lab=NBIAS}
+C {lab_pin.sym} 240 220 0 0 {name=l24 lab=ncore}
 C {lab_pin.sym} 280 250 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 280 220 0 1 {name=l26 lab=VSS}
-T {outruns mp3 once nbias is up} 300 260 0 0 0.2 0.2 {}
+T {outruns mp3 once ncore is up} 300 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 1 {name=l27 lab=PBIAS}
+C {lab_pin.sym} 540 190 0 1 {name=l27 lab=pcore}
 C {lab_pin.sym} 500 220 0 0 {name=l28 lab=kick}
 C {lab_pin.sym} 540 250 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 540 220 0 1 {name=l30 lab=VSS}
-T {pulls pbias down until the core conducts} 560 260 0 0 0.2 0.2 {}
+T {pulls pcore down until the core conducts} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l31 lab=kick}
 C {lab_pin.sym} 760 220 0 0 {name=l32 lab=enb}
@@ -61,11 +61,11 @@ T {switch, leakage only} 820 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1020 220 0 0 {name=l36 lab=EN}
-C {lab_pin.sym} 1060 250 0 1 {name=l37 lab=PBIAS}
+C {lab_pin.sym} 1060 250 0 1 {name=l37 lab=pcore}
 C {lab_pin.sym} 1060 220 0 1 {name=l38 lab=VDD}
 T {switch, leakage only} 1080 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 1 {name=l39 lab=NBIAS}
+C {lab_pin.sym} 1320 190 0 1 {name=l39 lab=ncore}
 C {lab_pin.sym} 1280 220 0 0 {name=l40 lab=enb}
 C {lab_pin.sym} 1320 250 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1320 220 0 1 {name=l42 lab=VSS}
@@ -112,7 +112,7 @@ T {1 pf per tap} 1860 480 0 0 0.2 0.2 {}
 T {pump reference amplifier} -120 570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} -20 660 0 0 {name=l64 lab=PBIAS}
+C {lab_pin.sym} -20 660 0 0 {name=l64 lab=pcore}
 C {lab_pin.sym} 20 690 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 20 660 0 1 {name=l66 lab=VDD}
 T {10 ua tail} 40 700 0 0 0.2 0.2 {}
@@ -179,6 +179,43 @@ C {lab_pin.sym} 760 880 0 0 {name=l104 lab=IREF}
 C {lab_pin.sym} 800 910 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 800 880 0 1 {name=l106 lab=VSS}
 T {iref diode, 5 ua} 820 920 0 0 0.2 0.2 {}
+T {nbias and pbias from the pump reference} -120 1010 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP12 l=2u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} -20 1100 0 0 {name=l117 lab=gate}
+C {lab_pin.sym} 20 1130 0 1 {name=l118 lab=NBIAS}
+C {lab_pin.sym} 20 1100 0 1 {name=l119 lab=VDD}
+T {1.9 times mp9, centers 10 ua over corners} 40 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 1 {name=l120 lab=NBIAS}
+C {lab_pin.sym} 240 1100 0 0 {name=l121 lab=NBIAS}
+C {lab_pin.sym} 280 1130 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 280 1100 0 1 {name=l123 lab=VSS}
+T {nbias diode, 10 ua} 300 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MN12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1070 0 1 {name=l124 lab=PBIAS}
+C {lab_pin.sym} 500 1100 0 0 {name=l125 lab=NBIAS}
+C {lab_pin.sym} 540 1130 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 540 1100 0 1 {name=l127 lab=VSS}
+T {same as mn11} 560 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=MP13 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1070 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 760 1100 0 0 {name=l129 lab=PBIAS}
+C {lab_pin.sym} 800 1130 0 1 {name=l130 lab=PBIAS}
+C {lab_pin.sym} 800 1100 0 1 {name=l131 lab=VDD}
+T {pbias diode, 10 ua} 820 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=MN13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 1 {name=l132 lab=NBIAS}
+C {lab_pin.sym} 1020 1100 0 0 {name=l133 lab=enb}
+C {lab_pin.sym} 1060 1130 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1060 1100 0 1 {name=l135 lab=VSS}
+T {switch, leakage only} 1080 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=MP14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1070 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 1280 1100 0 0 {name=l137 lab=EN}
+C {lab_pin.sym} 1320 1130 0 1 {name=l138 lab=PBIAS}
+C {lab_pin.sym} 1320 1100 0 1 {name=l139 lab=VDD}
+T {switch, leakage only} 1340 1140 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p107 lab=VDD}
 C {iopin.sym} -300 20 0 0 {name=p108 lab=VSS}
 C {ipin.sym} -300 40 0 0 {name=p109 lab=EN}

@@ -201,29 +201,41 @@ C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
 T {tail 5 ua, sinks a whole steered current} 460 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=OA}
+C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=PAIRA}
 C {lab_pin.sym} 780 1300 0 0 {name=l134 lab=VINT}
 C {lab_pin.sym} 820 1330 0 1 {name=l135 lab=TAIL}
 C {lab_pin.sym} 820 1300 0 1 {name=l136 lab=VSS}
 T {wide for low input threshold} 860 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l137 lab=VDUM}
+C {lab_pin.sym} 1220 1270 0 1 {name=l137 lab=PAIRB}
 C {lab_pin.sym} 1180 1300 0 0 {name=l138 lab=VDUM}
 C {lab_pin.sym} 1220 1330 0 1 {name=l139 lab=TAIL}
 C {lab_pin.sym} 1220 1300 0 1 {name=l140 lab=VSS}
 T {same as M31} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=M33 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=M33 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1330 0 1 {name=l141 lab=OA}
 C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=OA}
 C {lab_pin.sym} 1620 1270 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 1620 1300 0 1 {name=l144 lab=VDD}
-T {mirror load, l=1u for gain} 1660 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=M34 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide, so oa stays high enough for the cascodes at ss and 125 c} 1660 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=M34 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1330 0 1 {name=l145 lab=VDUM}
 C {lab_pin.sym} 1980 1300 0 0 {name=l146 lab=OA}
 C {lab_pin.sym} 2020 1270 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 2020 1300 0 1 {name=l148 lab=VDD}
 T {same as M33} 2060 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=M35 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1270 0 1 {name=l194 lab=OA}
+C {lab_pin.sym} 2380 1300 0 0 {name=l195 lab=OA}
+C {lab_pin.sym} 2420 1330 0 1 {name=l196 lab=PAIRA}
+C {lab_pin.sym} 2420 1300 0 1 {name=l197 lab=VSS}
+T {cascodes give the pair equal drain voltages, because nmos dibl turned the 0.15 v step between oa and vdum into 6 mv of offset} 2460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=M36 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1270 0 1 {name=l198 lab=VDUM}
+C {lab_pin.sym} 2780 1300 0 0 {name=l199 lab=OA}
+C {lab_pin.sym} 2820 1330 0 1 {name=l200 lab=PAIRB}
+C {lab_pin.sym} 2820 1300 0 1 {name=l201 lab=VSS}
+T {same as M35} 2860 1240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 1560 0 0 {name=l149 lab=HOLD}
 C {lab_pin.sym} 40 1560 0 1 {name=l150 lab=HOLDB}

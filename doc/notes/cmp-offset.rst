@@ -7,4 +7,14 @@ Cause: the cross-coupled pairs are in the signal path before regeneration starts
 
 Fix: input pairs of 8u/0.5u and latch devices of 1 to 2 um2 on the side that switches first (cmph nmos and pmos 4u/0.5u, cmpl pmos 4u/0.26u, cmpl nmos 2u/0.26u). Buffering the latch nodes also removed a hysteresis of a few mV.
 
-Status: still open. With the final cells the spread is 4.4 mV for cmpl and 4.9 mV for cmph (19 samples each, means 2.4 and 2.9 mV, which include up to 2 mV of ramp quantisation and hysteresis at this clock rate). One cmph sample exceeded 13 mV before the run stopped on a time step. This is about 13 to 15 mV at 3 sigma. A wider pair made cmpl too slow for the pulse, so the next step is a longer pulse for cmpl and larger latch devices, paid for in kick.
+Status: still open. The cmpoff bench ramps vint by 1.5 mV a clock and reads the trip point at the pins, and it gives the figures below (schematic, 20 mismatch samples, seeds 1 to 20). Offset is the trip point minus the threshold, in mV.
+
+======  ==========  ===========  ===============  ==========  ===========  ===============
+corner  cmpl mean   cmpl sigma   cmpl +/-3 sigma  cmph mean   cmph sigma   cmph +/-3 sigma
+======  ==========  ===========  ===============  ==========  ===========  ===============
+typ     -0.7        4.7          -14.7 to 13.4    -0.2        5.0          -15.3 to 14.9
+slow    0.2         4.9          -14.5 to 14.8    -0.4        5.8          -17.7 to 17.0
+fast    -0.2        6.0          -18.1 to 17.6    -0.5        5.7          -17.4 to 16.5
+======  ==========  ===========  ===============  ==========  ===========  ===============
+
+With mismatch on the input pair alone (typ, seeds 1 to 10) the spread was 2.1 mV for cmpl and 3.6 mV for cmph, and with mismatch on the cross-coupled devices alone 3.7 and 5.3 mV. The latch is still the larger part in both cells, and the NMOS pair of cmph alone comes to about 11 mV at 3 sigma. Meeting 10 mV is likely to need an input stage that integrates before the latch regenerates (a double-tail comparator), so that the latch offset is divided by a larger gain, and about twice the pair area in cmph, with its gate charge cancelled as now. Larger latch devices in cmpl alone did not resolve within the pulse (see Larger NMOS latch devices in cmpl).
