@@ -22,19 +22,20 @@ Every figure below is from the schematic with estimated wire loads (no block is 
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| lowest band at the window's bottom (MHz) | ≤ 400 | 300.5 | 278.1 | 325.0 | osc, worse of -40 and 125 °C |
-| highest band at the window's top (MHz) | ≥ 600 | 1268.6 | 1048.2 | 1500.9 | osc, worse of -40 and 125 °C |
+| lowest band at the window's bottom (MHz) | ≤ 400 | 300.5 | 278.1 | 324.9 | osc, worse of -40 and 125 °C |
+| highest band at the window's top (MHz) | ≥ 600 | 1268.6 | 1048.3 | 1500.9 | osc, worse of -40 and 125 °C |
 | least overlap of adjacent bands (%) | ≥ 5 | 74.1 | 67.8 | 80.9 | osc, worse of -40 and 125 °C |
-| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 333.3 / 1205.7 | 306.9 / 998.7 | 361.2 / 1423.2 | osc, worse of -40 and 125 °C |
-| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.2 | 5.5 | 1.8 | drift |
+| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 333.4 / 1205.7 | 306.9 / 998.7 | 361.2 / 1423.2 | osc, worse of -40 and 125 °C |
+| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers tested at 3000 | 1611 | 1297 | 1962 | osc, higher of -40 and 125 °C |
+| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.3 | 5.6 | 1.8 | drift |
 | duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.5 to 49.7 | 48.6 to 50.0 | 48.4 to 49.5 | obuf, driven by ring and vctl |
-| largest phase error, last ten REF cycles (ps) | ≤ 100 | 4.1 | 20.7 | 13.1 | loop |
-| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 39.2 | 32.9 | -27.4 | loop |
-| reference spur at 600 MHz (dBc) | ≤ -32 | -55.0 | -65.0 | -52.7 | loop, comparators clocked at REF/8 |
-| power at 600 MHz, buffer included (mW) | ≤ 14 | 2.43 | 2.00 | 2.97 | loop (limit at typ only) |
+| largest phase error, last ten REF cycles (ps) | ≤ 100 | 17.2 | 7.1 | 24.9 | loop |
+| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 40.5 | 23.7 | 9.4 | loop |
+| reference spur at 600 MHz (dBc) | ≤ -32 | -53.9 | -61.9 | -52.2 | loop, comparators clocked at REF/8 |
+| power at 600 MHz, buffer included (mW) | ≤ 14 | 2.45 | 2.02 | 3.01 | loop (limit at typ only) |
 | model against transistors, phase step (%) | ≤ 20 | none | none | none | needs the model |
 
-The loop row comes from `signoff run signoff/rajtik.toml` of this revision (bench `loop`), which chose band 2 with vint preset to 0.587 V at typ, band 3 at 0.545 V at slow and band 1 at 0.636 V at fast. The typical closed loop took 18.7 minutes on one core, of which 16.1 were the closed-loop run itself. The other rows come from the same run. The project's own rows for each block (bias, detector, pumps, converter, dividers, comparators, buffer) are in `signoff/rajtik.toml`, and the ones that miss are listed in `signoff/pending`.
+All figures come from one `signoff run signoff/rajtik.toml` of this revision. The loop chose band 2 with vint preset to 0.586 V at typ, band 3 at 0.547 V at slow and band 1 at 0.636 V at fast. At typ the whole loop bench took 21.1 minutes on one core with the other benches running beside it (18.7 minutes in an earlier run of the same deck on a quieter machine), of which the closed-loop run was 19.1 minutes. The project's own rows for each block (bias, detector, pumps, converter, dividers, comparators, buffer) are in `signoff/rajtik.toml`. All of them are met except the comparators' offset (about 15 mV at 3 sigma against 10 mV), which stands in `signoff/pending`.
 
 ![tuning curves](doc/img/tuning.png)
 
@@ -74,3 +75,7 @@ The project needs the `signoff` command, ngspice, xschem and the IHP SG13G2 kit 
 ## Loop bench
 
 `benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at 600 MHz. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 1.5 µs at N = 12, with the comparators clocked at REF/8. The method is trap with at most 33 ps a step (50 steps a cycle). The figures are taken from the last ten reference cycles, and the spur from the last four periods of REF/8 (640 ns).
+
+## References
+
+The ring stage, with its cross-coupled NMOS pair and digitally switched band segments, follows Mai Thanh Hai and Nguyen Huu Tho, "A 0.1 to 1.65 GHz voltage controlled oscillator (VCO) in 180 nm CMOS process", TNU Journal of Science and Technology, 2022, doi:10.34238/tnu-jst.6523 (in Vietnamese with an English abstract), section 2.2.
