@@ -48,6 +48,16 @@ doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists
 loop-run: netlists
 	python3 benches/loop.py --folder build/loop
 
+# the transistor loop at N = 8 and N = 10, typical corner, both at once
+.PHONY: loop-modes
+loop-modes: netlists
+	@mkdir -p build/loop-n8 build/loop-n10
+	@python3 benches/loop.py --divide 8 --folder build/loop-n8 > build/loop-n8/loop.log 2>&1 & eight=$$!; \
+	python3 benches/loop.py --divide 10 --folder build/loop-n10 > build/loop-n10/loop.log 2>&1 & ten=$$!; \
+	status=0; wait $$eight || status=1; wait $$ten || status=1; \
+	for n in 8 10; do echo "== N = $$n, build/loop-n$$n"; cat build/loop-n$$n/loop.log; done; \
+	exit $$status
+
 doc/img/lock.png: doc/plots.py
 	test -f $(LOOP_DATA) || $(MAKE) loop-run
 	python3 doc/plots.py lock $(LOOP_DATA) $@

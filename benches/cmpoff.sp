@@ -12,7 +12,10 @@ vhalf half 0 {vdd/2}
 * cmpck through a kit buffer
 * the clock runs at twice the rate of cmpck to keep a sample short. the gates still settle for
 * about three time constants of the input isolation between decisions
-vck ck_src 0 pulse(0 {vdd} {edge} 100p 100p {period/2-100p} {period})
+* 200 ps edges behind 200 ohm keep trap from stalling inside the buffer at an edge, which
+* voided a mismatch sample now and then
+vck ck_drv 0 pulse(0 {vdd} {edge} 200p 200p {period/2-200p} {period})
+rck ck_drv ck_src 200
 xckbuf ck ck_src vdd 0 sg13g2_buf_2
 
 * vint ramps by 1.5 mV a clock toward and past each threshold, 10 kohm into 10 pF as in the cmp bench

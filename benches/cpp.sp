@@ -164,7 +164,7 @@ echo "vprop_fdn_mv = $&vprop_fdn_mv"
 echo "ictl_fup_pct = $&ictl_fup_pct"
 echo "ictl_fdn_pct = $&ictl_fdn_pct"
 
-* converter with vprop at either rail: the pair's tail bounds the push
+* converter with vprop at either rail, where its bound limits the push
 alterparam fdn = 0
 reset
 op

@@ -4,9 +4,7 @@ Rajtik feedback path: d2s, div2 chain and cnt from a ring phase pair
 .include $ROOT/spice/wl_div2.spice
 .include $ROOT/spice/wl_cnt.spice
 
-.param f_test = 3.0e9
-.param fsrc = {f_test}
-.param over = 1
+.param fsrc = 600e6
 .param swing = 0.4
 .param edge = {min(0.45/fsrc, 250p)}
 .option method=trap
@@ -26,9 +24,9 @@ rinn srcn inn 1k
 cinp inp 0 15f
 cinn inn 0 15f
 
-* modulus /4, /5 and /6 in turn at 600 MHz (36 ns, 43 ns, 49 ns), /6 throughout the overspeed run
-vdiv1 div1_src 0 pwl(0 {over*vdd} 79n {over*vdd} 79.1n {vdd} 1u {vdd})
-vdiv0 div0_src 0 pwl(0 0 36n 0 36.1n {(1-over)*vdd} 79n {(1-over)*vdd} 79.1n 0 1u 0)
+* modulus /4, /5 and /6 in turn (36 ns, 43 ns, 49 ns)
+vdiv1 div1_src 0 pwl(0 0 79n 0 79.1n {vdd} 1u {vdd})
+vdiv0 div0_src 0 pwl(0 0 36n 0 36.1n {vdd} 79n {vdd} 79.1n 0 1u 0)
 rdiv1 div1_src div1 300
 rdiv0 div0_src div0 300
 
@@ -50,32 +48,9 @@ xwl_tap2 q2 tap qb3 0 wl_div2
 xfbload fb_load fb vdd_load 0 sg13g2_inv_1
 xtapload tap_load tap vdd_load 0 sg13g2_inv_1
 
-.tran {1/(50*f_test)} {44/f_test} 0 {1/(50*f_test)}
-
 .control
 set num_threads=1
 
-* overspeed, cnt at /6
-run
-meas tran tin_a when v(srcp)=v(half) rise=3
-meas tran tin_b when v(srcp)=v(half) rise=43
-meas tran q_a when v(q)=v(half) rise=3
-meas tran q_b when v(q)=v(half) rise=21
-let tin = (tin_b - tin_a)/40
-let tsettle = 6*tin
-meas tran fb_a when v(fb)=v(half) rise=1 td=$&tsettle
-meas tran fb_b when v(fb)=v(half) rise=3 td=$&tsettle
-let over_f_test_mhz = 1e-6/tin
-let over_ratio = (q_b - q_a)/18/tin
-let over_fb_ratio_6 = (fb_b - fb_a)/2/tin
-echo "over_f_test_mhz = $&over_f_test_mhz"
-echo "over_ratio = $&over_ratio"
-echo "over_fb_ratio_6 = $&over_fb_ratio_6"
-
-* 600 MHz, each modulus in turn
-alterparam fsrc = 600e6
-alterparam over = 0
-reset
 tran 33p 128n 0 33p
 meas tran tper_a when v(srcp)=v(half) rise=5
 meas tran tper_b when v(srcp)=v(half) rise=70

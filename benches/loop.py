@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Closed loop of rajtik_pll at 600 MHz from a 1 ns phase step."""
+"""Closed loop of rajtik_pll from a 1 ns phase step, at 600 MHz unless --divide says otherwise."""
 
 import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -24,12 +25,17 @@ BLOCKS = ["bias", "pfd", "cpi", "cpp", "lpf", "vctl", "ring", "d2s", "div2",
           "cnt", "cmpl", "cmph", "obuf"]
 
 F_REF = 50e6
-N_DIV = 12
-F_TARGET = F_REF * N_DIV
 T_REF = 1.0 / F_REF
 PHASE_STEP = 1e-9
-SETTLE = 1.5e-6
-T_STEP_MAX = 1 / (50 * F_TARGET)
+
+# six periods of REF/8 after the step, the spur from the last three. From 0.48 us on the
+# settling no longer lifts the sidebands at typ and slow, but at fast it still does, so the
+# spur there reads high (doc/notes/loop-settle-length.rst)
+SETTLE = 0.96e-6
+SPUR_PERIODS = 3
+
+# DIV1, DIV0 of the counter for each feedback division
+DIVIDE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 
 # open-loop runs: start-up, then the measured window
 T_OPEN = 60e-9
@@ -107,7 +113,7 @@ def kit_cells(names, defined):
     return "\n".join(blocks)
 
 
-def top_level(aid, search=False):
+def top_level(aid, divide, search=False):
     text = (ROOT / "spice/rajtik_pll.spice").read_text()
     if search:
         for name in SEARCH_DROPS:
@@ -122,7 +128,7 @@ def top_level(aid, search=False):
         text = re.sub(rf"^(x\S+ .* ){block}$", rf"\g<1>{block}_aid", text, flags=re.M)
         text = re.sub(rf"^(x\S+ .* wl_{block})$", r"* \g<1>", text, flags=re.M)
     if aid:
-        params = ".param iint=2u iprop=10u kring=92.6e6 ncnt=6\n"
+        params = f".param iint=2u iprop=10u kring=92.6e6 ncnt={divide // 2}\n"
         text = params + (ROOT / "aid/stand_ins.spice").read_text() + "\n" + text
     return text
 
@@ -130,9 +136,12 @@ def top_level(aid, search=False):
 class Deck:
     """One run of the whole loop; the stimulus differs only in its settings."""
 
-    def __init__(self, corner, aid):
+    def __init__(self, corner, aid, divide):
         self.corner = corner
         self.aid = aid
+        self.divide = divide
+        self.target = F_REF * divide
+        self.t_step_max = 1 / (50 * self.target)
 
     def write(self, name, band, vint, t_stop, hold=True, preset=(0, 0),
               pden_at=None, ref_delay=0.0, vprop=None, search=False):
@@ -143,12 +152,12 @@ class Deck:
             "en": 1, "hold": int(hold), "preset1": preset[0], "preset0": preset[1],
             "fup": 0, "fdn": 0,
             "band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1,
-            "div1": 1, "div0": 0,
+            "div1": DIVIDE_BITS[self.divide][0], "div0": DIVIDE_BITS[self.divide][1],
             "trim3": 0, "trim2": 1, "trim1": 1, "trim0": 0,
         }
         lines = [f"rajtik loop {name}", self.corner.header()]
         cells = self.corner.cells(self.aid)
-        top = top_level(self.aid, search)
+        top = top_level(self.aid, self.divide, search)
         stimulus = []
 
         # supplies: the lane driver's own supply is kept out of the power figure
@@ -190,7 +199,7 @@ class Deck:
         defined = set(re.findall(r"^\.subckt\s+(\S+)", cells + top, re.M | re.I))
         lines += [cells, kit_cells(used, defined), top, "\n".join(stimulus)]
 
-        vectors = "v(ref) v(fb) v(ckp) v(ckn) v(tap) v(xpll.vint) v(xpll.vprop) i(vdd)"
+        vectors = "v(ref) v(fb) v(ckp) v(xpll.vint) v(xpll.vprop) i(vdd)"
         lines += [
             ".option method=trap",
             ".control",
@@ -198,7 +207,7 @@ class Deck:
             "set wr_singlescale",
             "set wr_vecnames",
             f"save {vectors}",
-            f"tran 5p {t_stop:.5e} 0 {T_STEP_MAX:.3e}",
+            f"tran 5p {t_stop:.5e} 0 {self.t_step_max:.3e}",
             f"wrdata {name}.dat {vectors}",
             ".endc",
             ".end",
@@ -219,6 +228,7 @@ def simulate(deck_path):
     log = deck_path.with_suffix(".log")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     started = time.time()
+    cpu_started = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, env=env)
@@ -229,7 +239,9 @@ def simulate(deck_path):
     if failed or not data_file.exists():
         tail = "\n".join(text.splitlines()[-15:])
         raise SystemExit(f"loop: simulation {deck_path.name} failed\n{tail}")
-    print(f"# {deck_path.stem}: {time.time() - started:.0f} s", flush=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = cpu.ru_utime + cpu.ru_stime - cpu_started.ru_utime - cpu_started.ru_stime
+    print(f"# {deck_path.stem}: {time.time() - started:.0f} s, {cpu_seconds:.0f} s of cpu", flush=True)
     return waveform.read_wrdata(data_file)
 
 
@@ -256,15 +268,15 @@ def band_search(deck):
     for bit in (4, 2, 1):
         trial = code | bit
         found[trial], _ = open_loop(deck, f"search{trial}", trial)
-        if found[trial] <= F_TARGET:
+        if found[trial] <= deck.target:
             code = trial
     if code not in found:
         found[code], _ = open_loop(deck, f"search{code}", code)
-    if code < 7 and found[code] < F_TARGET:
+    if code < 7 and found[code] < deck.target:
         upper = code + 1
         if upper not in found:
             found[upper], _ = open_loop(deck, f"search{upper}", upper)
-        if abs(found[upper] - F_TARGET) < abs(found[code] - F_TARGET):
+        if abs(found[upper] - deck.target) < abs(found[code] - deck.target):
             code = upper
     return code, found[code]
 
@@ -272,17 +284,44 @@ def band_search(deck):
 def vint_preset(deck, band, f_mid):
     vdd = deck.corner.vdd
     step = 0.04 * vdd
-    trial = vdd / 2 + (step if f_mid < F_TARGET else -step)
+    trial = vdd / 2 + (step if f_mid < deck.target else -step)
     f_trial, _ = open_loop(deck, "slope", band, trial, preset=(0, 0))
     slope = (f_trial - f_mid) / (trial - vdd / 2)
-    vint = vdd / 2 + (F_TARGET - f_mid) / slope
+    vint = vdd / 2 + (deck.target - f_mid) / slope
     return vint, slope
+
+
+def closed_figures(closed, target, vdd):
+    """Figures of the closed-loop run, and the phase error at every REF edge."""
+    t = waveform.vector(closed, "time")
+    ref = rising(closed, "v(ref)", vdd)
+    fb = rising(closed, "v(fb)", vdd)
+    out = rising(closed, "v(ckp)", vdd)
+
+    phase_error = lock.max_phase_error_ps(ref, fb, cycles=10)
+    freq_error = lock.frequency_error_ppm(ref, out, target, cycles=10)
+    spur_dbc, spur_offset = spur.reference_spur(spur.last_periods(out, F_REF / 8, SPUR_PERIODS),
+                                                F_REF / 8, 50e6)
+    supply = waveform.vector(closed, "i(vdd)")
+    recent = t > t[-1] - 10 * T_REF
+    power = -np.trapezoid(supply[recent], t[recent]) / (t[recent][-1] - t[recent][0]) * vdd
+
+    figures = {
+        "phase_error_ps": phase_error,
+        "freq_error_ppm": freq_error,
+        "spur_dbc": spur_dbc,
+        "spur_offset_mhz": spur_offset / 1e6,
+        "power_mw": power * 1e3,
+    }
+    return figures, lock.phase_error_sequence(ref, fb)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/loop", help="run folder when run by hand")
     parser.add_argument("--aid", default="", help="blocks to replace by stand-ins: comma list or all")
+    parser.add_argument("--divide", type=int, default=12, choices=sorted(DIVIDE_BITS),
+                        help="feedback division N (signoff runs 12)")
     args = parser.parse_args()
     aid = set(BLOCKS) if args.aid == "all" else {b for b in args.aid.split(",") if b}
     if aid - set(BLOCKS):
@@ -292,7 +331,7 @@ def main():
 
     corner = Corner(args)
     write_spiceinit(corner.folder)
-    deck = Deck(corner, aid)
+    deck = Deck(corner, aid, args.divide)
     vdd = corner.vdd
     started = time.time()
 
@@ -315,30 +354,25 @@ def main():
     ref_delay = (t_lock + PHASE_STEP - buffer_delay) % T_REF
     pden_at = t_lock - 5e-9
 
+    closed_started = time.time()
     closed = simulate(deck.write("closed", band, vint, t_lock + SETTLE, hold=False,
                                  preset=(0, 0), pden_at=pden_at, ref_delay=ref_delay))
-    t = waveform.vector(closed, "time")
-    ref = rising(closed, "v(ref)", vdd)
-    fb = rising(closed, "v(fb)", vdd)
-    out = rising(closed, "v(ckp)", vdd)
-    t_end = t[-1]
+    closed_minutes = (time.time() - closed_started) / 60
+    figures, (ref_times, errors) = closed_figures(closed, deck.target, vdd)
 
-    window = t_end - 10 * T_REF
-    phase_error = lock.max_phase_error_ps(ref, fb, cycles=10)
-    freq_error = lock.frequency_error_ppm(ref, out, F_TARGET, cycles=10)
-    spur_dbc, spur_offset = spur.reference_spur(out[out > t_end - 4 * 8 * T_REF], F_REF / 8, 50e6)
-    supply = waveform.vector(closed, "i(vdd)")
-    recent = t > window
-    power = -np.trapezoid(supply[recent], t[recent]) / (t[recent][-1] - t[recent][0]) * vdd
+    # phase error at every REF edge, for the comparison with the model
+    lock.write_phase_errors(corner.folder / "phase_error.dat", ref_times, errors)
 
+    print(f"divide = {deck.divide}")
     print(f"band = {band}")
     print(f"vint_preset_v = {vint:.4f}")
     print(f"kvi_mhz_v = {slope / 1e6:.1f}")
-    print(f"phase_error_ps = {phase_error:.2f}")
-    print(f"freq_error_ppm = {freq_error:.2f}")
-    print(f"spur_dbc = {spur_dbc:.2f}")
-    print(f"spur_offset_mhz = {spur_offset / 1e6:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
+    print(f"freq_error_ppm = {figures['freq_error_ppm']:.2f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.2f}")
+    print(f"spur_offset_mhz = {figures['spur_offset_mhz']:.3f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"closed_minutes = {closed_minutes:.2f}")
     print(f"loop_minutes = {(time.time() - started) / 60:.2f}")
 
 

@@ -127,7 +127,7 @@ while n < 24
   alter eprop gain = $&vp
 
   * expected frequency from the linear law, capped where vint leaves the window
-  * and where the proportional pair saturates at 35% of the vmid current
+  * and where the proportional path saturates at 35% of the vmid current
   let vlin = vi
   if vlin > 0.84
     let vlin = 0.84

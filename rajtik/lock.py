@@ -5,6 +5,8 @@ def edge_array(edges, name, least=2):
     values = np.asarray(edges, dtype=float)
     if values.ndim != 1 or len(values) < least:
         raise ValueError(f"{name}: {least} or more edges needed, {values.size} given")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: edge times hold nan or inf")
     if np.any(np.diff(values) <= 0):
         raise ValueError(f"{name}: edge times must rise strictly")
     return values
@@ -24,6 +26,33 @@ def phase_errors(ref_edges, fb_edges):
     before = after - 1
     nearest = np.where(fb - ref[before] <= ref[after] - fb, before, after)
     return nearest, fb - ref[nearest]
+
+
+def phase_error_sequence(ref_edges, fb_edges):
+    """FB edge minus REF edge (s) at every REF edge inside the FB record.
+
+    Each REF edge is paired with the nearest FB edge. REF edges more than
+    half a reference period before the first FB edge or after the last one
+    are left out, since FB has not started or the record has ended there.
+
+    Returns (REF edge times, errors).
+    """
+    ref = edge_array(ref_edges, "REF")
+    fb = edge_array(fb_edges, "FB")
+    half = np.median(np.diff(ref)) / 2
+    inside = ref[(ref >= fb[0] - half) & (ref <= fb[-1] + half)]
+    if len(inside) == 0:
+        raise ValueError("REF: no edge within the FB record")
+    after = np.clip(np.searchsorted(fb, inside), 1, len(fb) - 1)
+    before = after - 1
+    nearest = np.where(inside - fb[before] <= fb[after] - inside, before, after)
+    return inside, fb[nearest] - inside
+
+
+def write_phase_errors(path, ref_times, errors):
+    """Two columns: REF edge time (s) and FB minus REF (s)."""
+    table = np.column_stack([np.asarray(ref_times, dtype=float), np.asarray(errors, dtype=float)])
+    np.savetxt(path, table, fmt="%.9e", header="ref_edge_s fb_minus_ref_s")
 
 
 def last_cycles(ref_edges, cycles):

@@ -54,6 +54,28 @@ def sideband_levels(edge_times, fm, max_offset):
     return offsets, levels
 
 
+def last_periods(edge_times, fm, periods):
+    """The last edges that span at least a whole number of periods of fm.
+
+    The record starts at the last edge that lies a whole `periods` of fm or
+    more before the final edge, so it is longer than the window by less than
+    one carrier period.
+    """
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or len(edges) < 3:
+        raise ValueError("need three or more edge times")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rise strictly")
+    if fm <= 0 or periods <= 0:
+        raise ValueError("need fm > 0 and periods > 0")
+    start = edges[-1] - periods / fm
+    before = np.flatnonzero(edges <= start)
+    if len(before) == 0:
+        raise ValueError(
+            f"record spans {(edges[-1] - edges[0]) * fm:.2f} periods of fm, {periods} needed")
+    return edges[before[-1]:]
+
+
 def reference_spur(edge_times, fm, max_offset):
     """Largest sideband (dBc) at a multiple of fm up to max_offset, and its offset (Hz)."""
     offsets, levels = sideband_levels(edge_times, fm, max_offset)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rajtik.spur import phase_deviation, reference_spur, sideband_levels
+from rajtik.spur import last_periods, phase_deviation, reference_spur, sideband_levels
 from rajtik.waveform import crossings
 
 CARRIER = 600e6
@@ -96,3 +96,35 @@ def test_unsorted_edges_fail():
     edges[[10, 11]] = edges[[11, 10]]
     with pytest.raises(ValueError, match="rise strictly"):
         reference_spur(edges, FM, 50e6)
+
+
+def test_last_periods_span():
+    edges = pm_edges([(beta_for(-40.0), 12.5e6, 0.7)], periods=6.3)
+    record = last_periods(edges, FM, 3)
+    assert record[-1] == edges[-1]
+    assert 3 / FM <= record[-1] - record[0] < 3 / FM + 1.01 / CARRIER
+    assert reference_spur(record, FM, 50e6) == pytest.approx((-40.0, 12.5e6), abs=0.5)
+
+
+def test_last_periods_keeps_the_end_of_the_record():
+    # a settling tail early in the record must not reach the window
+    early = pm_edges([(beta_for(-20.0), FM, 0.0)], periods=3.2)
+    late = early[-1] + np.arange(1, int(3.5 / FM * CARRIER)) / CARRIER
+    record = last_periods(np.concatenate([early, late]), FM, 3)
+    assert record[0] > early[-1]
+    assert reference_spur(record, FM, 50e6)[0] < -100
+
+
+def test_last_periods_short_record_fails():
+    with pytest.raises(ValueError, match="3 needed"):
+        last_periods(np.arange(100) / CARRIER, FM, 3)
+
+
+@pytest.mark.parametrize("edges, message", [
+    ([], "three or more"),
+    (np.array([1e-9, np.nan, 3e-9, 4e-9]), "finite"),
+    (np.arange(4000)[::-1] / CARRIER, "rise strictly"),
+])
+def test_last_periods_garbled_record_fails(edges, message):
+    with pytest.raises(ValueError, match=message):
+        last_periods(edges, FM, 3)

@@ -17,15 +17,18 @@ C {lab_pin.sym} 640 -400 0 1 {name=l8 lab=CKN}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 750 -400 0 0 {name=x_delay1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 710 -400 0 0 {name=l9 lab=CKN}
 C {lab_pin.sym} 790 -400 0 1 {name=l10 lab=CKNM}
-T {two cells set the pulse width} 690 -360 0 0 0.2 0.2 {}
+T {three cells set the pulse width} 690 -360 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 750 -300 0 0 {name=x_delay2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 710 -300 0 0 {name=l11 lab=CKNM}
-C {lab_pin.sym} 790 -300 0 1 {name=l12 lab=CKND}
+C {lab_pin.sym} 790 -300 0 1 {name=l12 lab=CKNM2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 750 -200 0 0 {name=x_delay3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 710 -200 0 0 {name=l92 lab=CKNM2}
+C {lab_pin.sym} 790 -200 0 1 {name=l93 lab=CKND}
 C {sg13g2_stdcells/sg13g2_and2_2.sym} 900 -400 0 0 {name=x_pulse VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 840 -420 0 0 {name=l13 lab=CK}
 C {lab_pin.sym} 840 -380 0 0 {name=l14 lab=CKND}
 C {lab_pin.sym} 960 -400 0 1 {name=l15 lab=EVAL}
-T {drives the tail, the dummies and the precharge} 840 -360 0 0 0.2 0.2 {}
+T {drives the tail, the dummy buffer and the precharge} 840 -360 0 0 0.2 0.2 {}
 T {input isolation} -600 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -600 100 0 0 {name=R_isp w=0.5u l=115u m=1 b=0 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} -600 70 0 1 {name=l16 lab=INP}
@@ -48,46 +51,46 @@ C {lab_pin.sym} 20 270 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 330 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l27 lab=VSS}
 T {fast pull of the common source} 50 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 200 0 0 {name=M_inp l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 200 0 0 {name=M_inp l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -170 200 0 0 {name=l28 lab=GP}
 C {lab_pin.sym} -130 170 0 1 {name=l29 lab=DA}
 C {lab_pin.sym} -130 230 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} -130 200 0 1 {name=l31 lab=VSS}
-T {4 um2 for offset, wide for gain over the latch} -100 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M_inn l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um2 for offset} -100 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M_inn l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 200 0 0 {name=l32 lab=GN}
 C {lab_pin.sym} 170 170 0 1 {name=l33 lab=DB}
 C {lab_pin.sym} 170 230 0 1 {name=l34 lab=TAIL}
 C {lab_pin.sym} 170 200 0 1 {name=l35 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -350 300 0 0 {name=M_dmp l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 300 0 0 {name=M_dmp l=0.5u w=14u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -370 300 0 0 {name=l36 lab=GP}
-C {lab_pin.sym} -330 270 0 1 {name=l37 lab=EVAL}
-C {lab_pin.sym} -330 330 0 1 {name=l38 lab=EVAL}
+C {lab_pin.sym} -330 270 0 1 {name=l37 lab=DUMS}
+C {lab_pin.sym} -330 330 0 1 {name=l38 lab=DUMS}
 C {lab_pin.sym} -330 300 0 1 {name=l39 lab=VSS}
-T {same as the pair, releases the charge the pair draws} -300 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 300 0 0 {name=M_dmn l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {seven eighths of the pair balance its channel charge} -300 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 300 0 0 {name=M_dmn l=0.5u w=14u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 330 300 0 0 {name=l40 lab=GN}
-C {lab_pin.sym} 370 270 0 1 {name=l41 lab=EVAL}
-C {lab_pin.sym} 370 330 0 1 {name=l42 lab=EVAL}
+C {lab_pin.sym} 370 270 0 1 {name=l41 lab=DUMS}
+C {lab_pin.sym} 370 330 0 1 {name=l42 lab=DUMS}
 C {lab_pin.sym} 370 300 0 1 {name=l43 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 80 0 0 {name=M_lna l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 80 0 0 {name=M_lna l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -170 80 0 0 {name=l44 lab=LB}
 C {lab_pin.sym} -130 50 0 1 {name=l45 lab=LA}
 C {lab_pin.sym} -130 110 0 1 {name=l46 lab=DA}
 C {lab_pin.sym} -130 80 0 1 {name=l47 lab=VSS}
-T {2 um2, its offset is divided by the input gain} -100 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 80 0 0 {name=M_lnb l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um2, in series with the pair its offset adds almost undivided} -100 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 80 0 0 {name=M_lnb l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 80 0 0 {name=l48 lab=LA}
 C {lab_pin.sym} 170 50 0 1 {name=l49 lab=LB}
 C {lab_pin.sym} 170 110 0 1 {name=l50 lab=DB}
 C {lab_pin.sym} 170 80 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -40 0 0 {name=M_lpa l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -40 0 0 {name=M_lpa l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -170 -40 0 0 {name=l52 lab=LB}
 C {lab_pin.sym} -130 -70 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} -130 -10 0 1 {name=l54 lab=LA}
 C {lab_pin.sym} -130 -40 0 1 {name=l55 lab=VDD}
-T {2 um2, its offset is divided by the input gain} -100 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -40 0 0 {name=M_lpb l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 um2, keeps pace with the larger nmos side} -100 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -40 0 0 {name=M_lpb l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 130 -40 0 0 {name=l56 lab=LA}
 C {lab_pin.sym} 170 -70 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 170 -10 0 1 {name=l58 lab=LB}
@@ -140,3 +143,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 120 0 0 {name=x_out VDD=VDD VSS=VSS pr
 C {lab_pin.sym} 1060 120 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1140 120 0 1 {name=l91 lab=OUT}
 T {keeps the latch off the output load} 1040 160 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} -350 450 0 0 {name=x_dumdrv VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -390 450 0 0 {name=l94 lab=EVAL}
+C {lab_pin.sym} -310 450 0 1 {name=l95 lab=DUMS}
+T {one buffer late, so the dummies switch with the pair} -450 400 0 0 0.2 0.2 {}

@@ -12,12 +12,12 @@ C {ipin.sym} -600 -520 0 0 {name=p4 lab=VMID}
 C {ipin.sym} -600 -500 0 0 {name=p5 lab=NBIAS}
 C {opin.sym} -600 -480 0 0 {name=p6 lab=VCN}
 C {opin.sym} -600 -460 0 0 {name=p7 lab=VCP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=T1}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
-T {nbias mirror, 10 uA} 45 -410 0 0 0.2 0.2 {}
+T {half the nbias mirror, 5 uA} 45 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MA1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=D1}
 C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=X1}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 180 -800 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 220 -830 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 220 -800 0 1 {name=l20 lab=VDD}
 T {matches ML1} 245 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MT2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MT2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l21 lab=T2}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=NBIAS}
 C {lab_pin.sym} 20 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VSS}
-T {nbias mirror, 10 uA} 45 290 0 0 0.2 0.2 {}
+T {vmid is static, a quarter of nbias} 45 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MA2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} -20 100 0 0 {name=l26 lab=X2}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 780 -100 0 0 {name=l64 lab=G2}
 C {lab_pin.sym} 820 -130 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 820 -100 0 1 {name=l66 lab=VDD}
 T {0.31 of MS2, floor vdd/(32 R)} 845 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MC3 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MC3 l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 1 {name=l67 lab=TD}
 C {lab_pin.sym} 980 -100 0 0 {name=l68 lab=G2}
 C {lab_pin.sym} 1020 -130 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1020 -100 0 1 {name=l70 lab=VDD}
-T {1.875 of MS2, 35% of the current at vmid} 1045 -110 0 0 0.2 0.2 {}
+T {sink bias, 0.41 of MS2} 1045 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 0 {name=l71 lab=G2}
 C {lab_pin.sym} 1200 -70 0 0 {name=l72 lab=VDD}
@@ -206,89 +206,183 @@ C {sg13g2_pr/rppd.sym} 2040 350 0 0 {name=R2_19 w=1u l=10.2u b=0 m=1 model=rppd 
 C {lab_pin.sym} 2040 320 0 0 {name=l111 lab=F19}
 C {lab_pin.sym} 2040 380 0 0 {name=l112 lab=VSS}
 T {segment of R, 20 make 5R} 2085 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l113 lab=TD}
 C {lab_pin.sym} -20 900 0 0 {name=l114 lab=TD}
 C {lab_pin.sym} 20 930 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l116 lab=VSS}
-T {tail diode} 45 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MTL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=l117 lab=TN}
-C {lab_pin.sym} 180 900 0 0 {name=l118 lab=TD}
-C {lab_pin.sym} 220 930 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 220 900 0 1 {name=l120 lab=VSS}
-T {pair tail} 245 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MPA l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l121 lab=DA}
-C {lab_pin.sym} -20 700 0 0 {name=l122 lab=VPROP}
-C {lab_pin.sym} 20 730 0 1 {name=l123 lab=SA}
-C {lab_pin.sym} 20 700 0 1 {name=l124 lab=VSS}
-T {wide so 1/gm stays below R/2} 45 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MPB l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 670 0 1 {name=l125 lab=DB}
-C {lab_pin.sym} 180 700 0 0 {name=l126 lab=VMID}
-C {lab_pin.sym} 220 730 0 1 {name=l127 lab=SB}
-C {lab_pin.sym} 220 700 0 1 {name=l128 lab=VSS}
-T {matches MPA} 245 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSA w=1u l=1.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l129 lab=SA}
-C {lab_pin.sym} 0 830 0 0 {name=l130 lab=TN}
-T {short, 1/gm already gives most of R/2} 45 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RSB w=1u l=1.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l131 lab=SB}
-C {lab_pin.sym} 200 830 0 0 {name=l132 lab=TN}
-T {matches RSA} 245 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MDA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l133 lab=DA}
-C {lab_pin.sym} -20 500 0 0 {name=l134 lab=DA}
-C {lab_pin.sym} 20 470 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 20 500 0 1 {name=l136 lab=VDD}
-T {arm diode, 21 uA at most} 45 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MCA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 530 0 1 {name=l137 lab=VCN}
-C {lab_pin.sym} 180 500 0 0 {name=l138 lab=DA}
-C {lab_pin.sym} 220 470 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} 220 500 0 1 {name=l140 lab=VDD}
-T {adds the vprop arm} 245 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MDB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 530 0 1 {name=l141 lab=DB}
-C {lab_pin.sym} 380 500 0 0 {name=l142 lab=DB}
-C {lab_pin.sym} 420 470 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 420 500 0 1 {name=l144 lab=VDD}
-T {matches MDA} 445 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MCB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 1 {name=l145 lab=BD}
-C {lab_pin.sym} 580 500 0 0 {name=l146 lab=DB}
-C {lab_pin.sym} 620 470 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 620 500 0 1 {name=l148 lab=VDD}
-T {matches MDB} 645 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MBD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 1 {name=l149 lab=BD}
-C {lab_pin.sym} 380 700 0 0 {name=l150 lab=BD}
-C {lab_pin.sym} 420 730 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 420 700 0 1 {name=l152 lab=VSS}
-T {long for matching} 445 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MBM l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 670 0 1 {name=l153 lab=VCN}
-C {lab_pin.sym} 580 700 0 0 {name=l154 lab=BD}
-C {lab_pin.sym} 620 730 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 620 700 0 1 {name=l156 lab=VSS}
-T {removes the vmid arm} 645 690 0 0 0.2 0.2 {}
+T {long for matching at 0.6 V drains} 45 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MDN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 470 0 1 {name=l157 lab=VCN}
-C {lab_pin.sym} 980 500 0 0 {name=l158 lab=VCN}
-C {lab_pin.sym} 1020 530 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1020 500 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 1020 470 0 1 {name=l117 lab=VCN}
+C {lab_pin.sym} 980 500 0 0 {name=l118 lab=VCN}
+C {lab_pin.sym} 1020 530 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1020 500 0 1 {name=l120 lab=VSS}
 T {2/3 of a 3u footer unit, matched length} 1045 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MMN l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l161 lab=VCP}
-C {lab_pin.sym} 1180 500 0 0 {name=l162 lab=VCN}
-C {lab_pin.sym} 1220 530 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 1220 500 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 1220 470 0 1 {name=l121 lab=VCP}
+C {lab_pin.sym} 1180 500 0 0 {name=l122 lab=VCN}
+C {lab_pin.sym} 1220 530 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1220 500 0 1 {name=l124 lab=VSS}
 T {twice MDN, keeps the vcp pole above 50 MHz} 1245 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MDP l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 530 0 1 {name=l165 lab=VCP}
-C {lab_pin.sym} 1380 500 0 0 {name=l166 lab=VCP}
-C {lab_pin.sym} 1420 470 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 1420 500 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 1420 530 0 1 {name=l125 lab=VCP}
+C {lab_pin.sym} 1380 500 0 0 {name=l126 lab=VCP}
+C {lab_pin.sym} 1420 470 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 1420 500 0 1 {name=l128 lab=VDD}
 T {two 4u header units at twice the diode current} 1445 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l129 lab=XA}
+C {lab_pin.sym} 380 1300 0 0 {name=l130 lab=TD}
+C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
+T {sink Ib, matches MTD} 445 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MTB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l133 lab=XB}
+C {lab_pin.sym} 580 1300 0 0 {name=l134 lab=TD}
+C {lab_pin.sym} 620 1330 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 620 1300 0 1 {name=l136 lab=VSS}
+T {matches MTA} 645 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MT3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=l137 lab=T3}
+C {lab_pin.sym} -20 1700 0 0 {name=l138 lab=NBIAS}
+C {lab_pin.sym} 20 1730 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 1700 0 1 {name=l140 lab=VSS}
+T {half the nbias mirror, 5 uA} 45 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MA3 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l141 lab=D3}
+C {lab_pin.sym} -20 1500 0 0 {name=l142 lab=XA}
+C {lab_pin.sym} 20 1530 0 1 {name=l143 lab=T3}
+C {lab_pin.sym} 20 1500 0 1 {name=l144 lab=VSS}
+T {matches MA1} 45 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MB3 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l145 lab=GA}
+C {lab_pin.sym} 180 1500 0 0 {name=l146 lab=VPROP}
+C {lab_pin.sym} 220 1530 0 1 {name=l147 lab=T3}
+C {lab_pin.sym} 220 1500 0 1 {name=l148 lab=VSS}
+T {matches MA3} 245 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=ML3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l150 lab=D3}
+C {lab_pin.sym} 20 1330 0 1 {name=l151 lab=D3}
+C {lab_pin.sym} 20 1300 0 1 {name=l152 lab=VDD}
+T {matches ML1} 45 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MM3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 180 1300 0 0 {name=l154 lab=D3}
+C {lab_pin.sym} 220 1330 0 1 {name=l155 lab=GA}
+C {lab_pin.sym} 220 1300 0 1 {name=l156 lab=VDD}
+T {matches ML3} 245 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MSA l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 380 1100 0 0 {name=l158 lab=GA}
+C {lab_pin.sym} 420 1130 0 1 {name=l159 lab=XA}
+C {lab_pin.sym} 420 1100 0 1 {name=l160 lab=VDD}
+T {carries Ib + Ir, 0 to 2 Ib} 445 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MT4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 1 {name=l161 lab=T4}
+C {lab_pin.sym} 780 1700 0 0 {name=l162 lab=NBIAS}
+C {lab_pin.sym} 820 1730 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 820 1700 0 1 {name=l164 lab=VSS}
+T {half the nbias mirror, 5 uA} 845 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MA4 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l165 lab=D4}
+C {lab_pin.sym} 780 1500 0 0 {name=l166 lab=XB}
+C {lab_pin.sym} 820 1530 0 1 {name=l167 lab=T4}
+C {lab_pin.sym} 820 1500 0 1 {name=l168 lab=VSS}
+T {matches MA3} 845 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MB4 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 1 {name=l169 lab=GB}
+C {lab_pin.sym} 980 1500 0 0 {name=l170 lab=VMID}
+C {lab_pin.sym} 1020 1530 0 1 {name=l171 lab=T4}
+C {lab_pin.sym} 1020 1500 0 1 {name=l172 lab=VSS}
+T {matches MA4} 1045 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=ML4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 780 1300 0 0 {name=l174 lab=D4}
+C {lab_pin.sym} 820 1330 0 1 {name=l175 lab=D4}
+C {lab_pin.sym} 820 1300 0 1 {name=l176 lab=VDD}
+T {matches ML3} 845 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MM4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1270 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 980 1300 0 0 {name=l178 lab=D4}
+C {lab_pin.sym} 1020 1330 0 1 {name=l179 lab=GB}
+C {lab_pin.sym} 1020 1300 0 1 {name=l180 lab=VDD}
+T {matches ML4} 1045 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MSB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 580 1100 0 0 {name=l182 lab=GB}
+C {lab_pin.sym} 620 1130 0 1 {name=l183 lab=XB}
+C {lab_pin.sym} 620 1100 0 1 {name=l184 lab=VDD}
+T {carries Ib - Ir, 0 to 2 Ib} 645 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MKB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 1180 1100 0 0 {name=l186 lab=GB}
+C {lab_pin.sym} 1220 1130 0 1 {name=l187 lab=KD}
+C {lab_pin.sym} 1220 1100 0 1 {name=l188 lab=VDD}
+T {copy of MSB} 1245 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MKD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l189 lab=KD}
+C {lab_pin.sym} 1180 1300 0 0 {name=l190 lab=KD}
+C {lab_pin.sym} 1220 1330 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1220 1300 0 1 {name=l192 lab=VSS}
+T {long for matching} 1245 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MKM l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1270 0 1 {name=l193 lab=VCN}
+C {lab_pin.sym} 1380 1300 0 0 {name=l194 lab=KD}
+C {lab_pin.sym} 1420 1330 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 1420 1300 0 1 {name=l196 lab=VSS}
+T {removes 4 I(MSB)} 1445 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MCP l=0.5u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 1380 1100 0 0 {name=l198 lab=G2}
+C {lab_pin.sym} 1420 1130 0 1 {name=l199 lab=VCN}
+C {lab_pin.sym} 1420 1100 0 1 {name=l200 lab=VDD}
+T {4 Ib, about 35% of the current at vmid} 1445 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1100 0 0 {name=CMA w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 0 {name=l201 lab=GA}
+C {lab_pin.sym} 1600 1130 0 0 {name=l202 lab=NA}
+T {0.1 pF, the common mode of XA and XB has no load but ro} 1645 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1100 0 0 {name=RZA w=1u l=38u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1800 1070 0 0 {name=l203 lab=NA}
+C {lab_pin.sym} 1800 1130 0 0 {name=l204 lab=XA}
+T {10k, cancels the right half plane zero} 1845 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1100 0 0 {name=CMB w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2000 1070 0 0 {name=l205 lab=GB}
+C {lab_pin.sym} 2000 1130 0 0 {name=l206 lab=NB}
+T {matches CMA} 2045 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1100 0 0 {name=RZB w=1u l=38u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2200 1070 0 0 {name=l207 lab=NB}
+C {lab_pin.sym} 2200 1130 0 0 {name=l208 lab=XB}
+T {matches RZA} 2245 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1700 0 0 {name=RD0 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1600 1670 0 0 {name=l209 lab=XA}
+C {lab_pin.sym} 1600 1730 0 0 {name=l210 lab=E1}
+T {short: the loop gain of about 30 leaves 0.92 of vprop - vmid across RD} 1645 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1760 1700 0 0 {name=RD1 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1760 1670 0 0 {name=l211 lab=E1}
+C {lab_pin.sym} 1760 1730 0 0 {name=l212 lab=E2}
+T {segment of RD} 1805 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 1700 0 0 {name=RD2 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1920 1670 0 0 {name=l213 lab=E2}
+C {lab_pin.sym} 1920 1730 0 0 {name=l214 lab=E3}
+T {segment of RD} 1965 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 1700 0 0 {name=RD3 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2080 1670 0 0 {name=l215 lab=E3}
+C {lab_pin.sym} 2080 1730 0 0 {name=l216 lab=E4}
+T {segment of RD} 2125 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RD4 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2240 1670 0 0 {name=l217 lab=E4}
+C {lab_pin.sym} 2240 1730 0 0 {name=l218 lab=E5}
+T {segment of RD} 2285 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1700 0 0 {name=RD5 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2400 1670 0 0 {name=l219 lab=E5}
+C {lab_pin.sym} 2400 1730 0 0 {name=l220 lab=E6}
+T {segment of RD} 2445 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2560 1700 0 0 {name=RD6 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2560 1670 0 0 {name=l221 lab=E6}
+C {lab_pin.sym} 2560 1730 0 0 {name=l222 lab=E7}
+T {segment of RD} 2605 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 1700 0 0 {name=RD7 w=1u l=9.05u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2720 1670 0 0 {name=l223 lab=E7}
+C {lab_pin.sym} 2720 1730 0 0 {name=l224 lab=XB}
+T {segment of RD} 2765 1690 0 0 0.2 0.2 {}
