@@ -1,0 +1,1 @@
+* empty cell library for the fit's error tests
