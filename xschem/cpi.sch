@@ -182,24 +182,24 @@ C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=DN}
 C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=SD}
 C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=VSS}
 T {small, drop under 20 mv at the window edge} 1660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l121 lab=VDUM}
 C {lab_pin.sym} 1980 1040 0 0 {name=l122 lab=UP}
 C {lab_pin.sym} 2020 1010 0 1 {name=l123 lab=SU}
 C {lab_pin.sym} 2020 1040 0 1 {name=l124 lab=VDD}
-T {dummy path, same size} 2060 980 0 0 0.2 0.2 {}
+T {dummy path, 10 percent narrower than M21, parks SU a little high to centre the aligned-cycle charge at ff from -40 to 125 c} 2060 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l125 lab=VDUM}
 C {lab_pin.sym} -20 1300 0 0 {name=l126 lab=DNB}
 C {lab_pin.sym} 20 1330 0 1 {name=l127 lab=SD}
 C {lab_pin.sym} 20 1300 0 1 {name=l128 lab=VSS}
 T {same as M23} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M30 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M30 l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 1 {name=l129 lab=TAIL}
 C {lab_pin.sym} 380 1300 0 0 {name=l130 lab=IREF}
 C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
-T {tail 5 ua, sinks a whole steered current} 460 1240 0 0 0.2 0.2 {}
+T {tail 15 ua, as in the cpp, holds the follower offset near 4 mv at ff and 125 c} 460 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=PAIRA}
 C {lab_pin.sym} 780 1300 0 0 {name=l134 lab=VINT}
@@ -281,19 +281,19 @@ C {lab_pin.sym} 1180 1820 0 0 {name=l171 lab=SM}
 C {lab_pin.sym} 1220 1850 0 1 {name=l172 lab=VINT}
 C {lab_pin.sym} 1220 1820 0 1 {name=l173 lab=VSS}
 T {settles 12 pf within 1 us at mid-rail} 1260 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=M41 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=M41 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1850 0 1 {name=l174 lab=VINT}
 C {lab_pin.sym} 1580 1820 0 0 {name=l175 lab=SMB}
 C {lab_pin.sym} 1620 1790 0 1 {name=l176 lab=VMID}
 C {lab_pin.sym} 1620 1820 0 1 {name=l177 lab=VDD}
-T {twice the nmos, equal drive at mid-rail} 1660 1760 0 0 0.2 0.2 {}
+T {half the nmos, because at 8u the three off pmos leaked 1.8 na into vint at ff and 125 c} 1660 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1820 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1790 0 1 {name=l178 lab=VTL}
 C {lab_pin.sym} 1980 1820 0 0 {name=l179 lab=SL}
 C {lab_pin.sym} 2020 1850 0 1 {name=l180 lab=VINT}
 C {lab_pin.sym} 2020 1820 0 1 {name=l181 lab=VSS}
 T {same as M40} 2060 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M43 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M43 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 1 {name=l182 lab=VINT}
 C {lab_pin.sym} -20 2080 0 0 {name=l183 lab=SLB}
 C {lab_pin.sym} 20 2050 0 1 {name=l184 lab=VTL}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 380 2080 0 0 {name=l187 lab=SH}
 C {lab_pin.sym} 420 2110 0 1 {name=l188 lab=VINT}
 C {lab_pin.sym} 420 2080 0 1 {name=l189 lab=VSS}
 T {same as M40} 460 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2080 0 0 {name=M45 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2080 0 0 {name=M45 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2110 0 1 {name=l190 lab=VINT}
 C {lab_pin.sym} 780 2080 0 0 {name=l191 lab=SHB}
 C {lab_pin.sym} 820 2050 0 1 {name=l192 lab=VTH}
