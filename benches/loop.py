@@ -15,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rajtik import lock, spur, waveform  # noqa: E402
+from rajtik import comparison, lock, modelrun, spur, waveform  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = pathlib.Path(PDK_ROOT) / "ihp-sg13g2"
@@ -363,6 +363,28 @@ def main():
     # phase error at every REF edge, for the comparison with the model
     lock.write_phase_errors(corner.folder / "phase_error.dat", ref_times, errors)
 
+    # the model from the same state, fitted at this corner's temperature only
+    step_error = None
+    if not aid:
+        temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        edges = rising(probe, "v(ckp)", vdd)
+        edges = edges[edges > T_PHASE - 15e-9]
+        if len(edges) < 6:
+            raise SystemExit(f"loop: the phase run gave {len(edges)} output edges")
+        f_start = (len(edges) - 1) / (edges[-1] - edges[0])
+        fit_started = time.time()
+        try:
+            fit_seconds = modelrun.run_fit(corner.folder / "model_fit", corner.folder / "model_fit.log",
+                                           temps=[temp])
+            step_error, anchor_ppm, checks = comparison.step_error_pct(
+                corner.folder / "model_fit", corner.folder / "model", corner.folder / "phase_error.dat",
+                pden_at, band, vint, vdd / 2, f_start, vdd, temp, step=PHASE_STEP, divide=deck.divide)
+        except (RuntimeError, ValueError) as error:
+            raise SystemExit(f"loop: model comparison: {error}")
+        print(f"# model: fit {fit_seconds / 60:.2f} min, anchored to {f_start / 1e6:.3f} MHz"
+              f" ({anchor_ppm:+.1f} ppm), {len(checks)} model checks failed,"
+              f" {(time.time() - fit_started) / 60:.2f} min in all", flush=True)
+
     print(f"divide = {deck.divide}")
     print(f"band = {band}")
     print(f"vint_preset_v = {vint:.4f}")
@@ -372,6 +394,8 @@ def main():
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"spur_offset_mhz = {figures['spur_offset_mhz']:.3f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
+    if step_error is not None:
+        print(f"step_error_pct = {step_error:.2f}")
     print(f"closed_minutes = {closed_minutes:.2f}")
     print(f"loop_minutes = {(time.time() - started) / 60:.2f}")
 
