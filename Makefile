@@ -61,3 +61,13 @@ loop-modes: netlists
 doc/img/lock.png: doc/plots.py
 	test -f $(LOOP_DATA) || $(MAKE) loop-run
 	python3 doc/plots.py lock $(LOOP_DATA) $@
+
+# each block's shortest bench once at the crossings of process, supply, temperature and passives
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := bias pfd cpi cpp vctl osc div cmp obuf
+CROSSING_COMMAND := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
+
+.PHONY: crossings
+crossings: netlists
+	-$(CROSSING_COMMAND) > build/crossings.log 2>&1
+	python3 benches/crossings.py build/crossings doc/crossings.rst --command "$(CROSSING_COMMAND)"

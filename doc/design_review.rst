@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Slow corner at N = 12: band 7 at the middle of the window runs at 552 MHz, so a search at vmid sets BAND_FAIL although the loop could lock near the top of the window.
      - high
      - Bands are sized at the comparator lines (band 0 at vtl at most 400 MHz, band 7 at vth at least 600 MHz) with a base of 6 units. A search that ends at code 0 or 7 counts again with vint preset to vtl or vth.
-     - osc bench rows ``osc_band0_vtl`` and ``osc_band7_vth`` at both temperature ends. The model's cold start and the logic case with band 7 at 590 MHz are not built yet (pending).
+     - osc bench rows ``osc_band0_vtl`` and ``osc_band7_vth`` at both temperature ends. The model bench's cold starts at every corner and N with no BAND_FAIL, and the logic bench's cases with band 7 at vth at 590 MHz at N = 12 and band 0 at vtl at 410 MHz at N = 8, each of which must raise BAND_FAIL (row ``logic_bench``).
    * - DR-2
      - N = 8 with the search at the fast temperature end: a 12% slowdown takes vint to 5% of the window from its edge.
      - high
      - Each band spans a ratio of at least 2 across the window, the drift at fixed vint is held to 10%, and the neighbour comparison counts 128 cycles.
-     - drift bench row ``drift``. The model's ramps (row ``ramp_reserve``) are not built yet (pending).
+     - drift bench row ``drift``, and the model bench's ramps in both directions at every corner and N with the target at the search's count boundary and unscaled (rows ``ramp_reserve``, ``ramp_unlocks``, ``ramp_band_changes``).
    * - DR-3
      - A mid-rail rest of vprop adds so much floor that the band ratio falls to 1.31, and a low rest drives vprop below the pump's compliance during trim.
      - high
-     - vprop rests at vmid through two equal rppd, and a degenerated pair adds 2 (vprop - vmid) / R with its tail bounding the push.
-     - cpp bench at TRIM 0, 6 and 15 (row ``cpp_compliance``), the converter's response to the forced steps and to vprop at either rail (rows ``cpp_vctl_up``, ``cpp_vctl_down``, ``vctl_push_top``, ``vctl_push_bottom``), and the osc bench's Kvp (row ``osc_kvp``). The model's use of the fitted curve is not built yet.
+     - vprop rests at vmid through two equal rppd. Two amplifiers hold the ends of an rppd at vprop and vmid, and its current, mirrored by four, adds 2 (vprop - vmid) / R up to a bound of about 35% of the current at vmid.
+     - cpp bench at TRIM 0, 6 and 15 (row ``cpp_compliance``), the converter's response to the forced steps and to vprop at either rail (rows ``cpp_vctl_up``, ``cpp_vctl_down``, ``vctl_push_top``, ``vctl_push_bottom``), the osc bench's Kvp (row ``osc_kvp``) and the vctl bench's ratio of the two slopes (row ``vctl_gain_ratio``). The model uses the fitted curve of vprop: the model bench's bandwidth and peaking after trim and at the far end of each ramp (rows ``bandwidth`` and ``peaking``).
    * - DR-4
      - Sixteen codes cannot span 0.5 to 2 in steps of 8% or less, and the count error then moves the bandwidth out of its row.
      - high
      - Both pumps scale as 15 + code units, one forced pair of counts at code 6 measures the gain, and the nearest code is computed.
-     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_low``, ``cpi_trim_high``, ``cpp_trim_low``, ``cpp_trim_high``). The bandwidth after trim, the logic case and the code-table test are not built yet (pending).
+     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_low``, ``cpi_trim_high``, ``cpp_trim_low``, ``cpp_trim_high``). The model bench's bandwidth after the logic's trim at every corner, N and temperature end (row ``bandwidth``) and the logic bench's trims beyond either end (row ``logic_bench``). No logic case places the count difference one count either side of a code boundary, and there is no unit test of the code table yet.
    * - DR-5
      - Comparators clocked at REF/8 with 50% duty put sidebands of -28 dBc at 600 plus or minus 6.25 MHz.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A divider that drops pulses above 600 MHz makes the loop drive vint to the rail and stay there.
      - high
      - Every divider works up to the oscillator's highest frequency at its corner plus 20%.
-     - osc bench row ``osc_highest`` (at most 2.5 GHz) and the div bench with d2s driven at 3 GHz (rows ``div_over_div2`` and ``div_over_counter``). The model start with vint at VDD is not built yet.
+     - osc bench row ``osc_highest`` (at most 2.5 GHz), the divring bench (the transistor ring in band 7 with vint and vprop at VDD driving the chain) and the divover bench (a sine at 1.25 times that ring's frequency), each pulse counted, at every corner and both temperature ends. The model start with vint at VDD: the model bench starts each N at every corner with vint at VDD and must lock (row ``rail_start``).
    * - DR-7
      - The kit flip-flop's reset path gives at least 0.45 ns of both-on time at the slow corner, above the 0.15 to 0.3 ns budget.
      - low
@@ -66,4 +66,112 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - d2s has no speed requirement, though a fast part asks 909 MHz of it on the first search trial.
      - high
      - d2s is held to the dividers' limit, the highest oscillator frequency plus 20%.
-     - div bench rows ``div_over_div2`` and ``div_over_counter``, which drive d2s at 3 GHz from a source with less swing than the ring gives (0.2 to 1.0 V).
+     - divring and divover benches, which drive d2s from the transistor ring at its highest frequency and from a sine of the ring's own swing at 1.25 times it (rows ``div_ring_*`` and ``div_over_*``).
+
+Calibration logic and behavioural model
+---------------------------------------
+
+The plan of the sequencer, the band search, the trim and the model (now ``doc/calibration.rst``) was given, with the specification, to a reviewer who had no part in it. The cases were worked by arithmetic and three short linear scripts on the plan's figures and the schematic sign-off figures. No circuit was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - One cycle slip at N = 8 is 8 oscillator cycles, a single TAP count, so a ±1 window and an FB count that accepts 31 to 33 never see it. LOCK could also rise with a frequency error of 1/(4N).
+     - high
+     - FB is sampled on the falling edge of REF, the running REF to FB difference is kept from the start of acquire, any change is a slip, and LOCK needs no change over its four windows.
+     - logic bench: one FB pulse hidden while locked must set LOSS_OF_LOCK, and LOCK must never rise on ideal clocks 2% fast (row ``logic_bench``).
+   * - C-2
+     - A starting frequency offset of 0.1% moves the model's phase-error response by 9% of the 1 ns step, and the model had tuning curves in three bands only and presets at the ladder taps only.
+     - high
+     - The model starts from the transistor run's band, TRIM, vint and vprop and divider phase, and its tuning table is anchored to the open-loop frequencies the loop bench measures.
+     - loop bench row ``model_agreement`` at every corner, with the anchor error printed in its log.
+   * - C-3
+     - Kvp follows 1/T. Trimmed at ss and 125 °C and ramped to -40 °C, the bandwidth reaches 4.7 MHz, and trimmed at ff and -40 °C and ramped to 125 °C it falls to 1.37 MHz with 1.48 dB of peaking.
+     - high
+     - The proportional converter was rebuilt so that its slope is a ratio of rppd resistors (note vctl-kvp). Kvp/Kvi now lies between 1.955 and 2.050 at every corner and at -40, 27 and 125 °C, against 1.52 to 2.58 before.
+     - vctl bench row ``vctl_gain_ratio`` at -40, 27 and 125 °C, and the model bench's bandwidth and peaking at the far end of each ramp without a new trim (rows ``bandwidth`` and ``peaking``).
+   * - C-4
+     - The proportional step at code 6 spreads 2.28 to 1 over corners and band placement against a trim range of 2 to 1, so TRIM_FAIL rises at ff with N = 8.
+     - medium
+     - Only partly fixed. The rebuilt converter narrows the spread from the gain, but band 0 at vmid still runs 1.23 times the 400 MHz target at fast, so TRIM_FAIL rises there at N = 8 and the end code is used. The bands are centred again once the ring is drawn.
+     - model bench at fast with N = 8, where the bandwidth after the end code is 2.33 to 2.38 MHz (row ``bandwidth``). The TRIM_FAIL itself stands in ``signoff/pending`` (trim_range).
+   * - C-5
+     - The end-band recount accepted any target between band 0 at vtl and at vmid, outside the ramp budget. With band 0 at vtl at 400 MHz the reserve after 5.6% of drift is 4.2%.
+     - medium
+     - An end band is kept only with a drift allowance of 10% (11·C_vtl ≤ 10·16·N for band 0, 10·C_vth ≥ 11·16·N for band 7), and BAND_FAIL is set otherwise.
+     - logic bench cases with band 0 at vtl at 410 MHz at N = 8 and band 7 at vth at 590 MHz at N = 12 (BAND_FAIL), and the model bench's unscaled ramps at N = 8, whose worst reserve is 20.1% at fast (row ``ramp_reserve``).
+   * - C-6
+     - TAP and FB stop while EN is low, so a synchronous reset cannot clear their counters, which stay unknown in simulation.
+     - medium
+     - Reset is asserted asynchronously in all three domains and released through two flip-flops in each. Counts are differences modulo the counter width and the first two windows after the oscillator starts are dropped.
+     - logic reset test in Icarus (row ``logic_reset``) and the logic bench's resets during search, trim with FUP high and lock (row ``logic_bench``).
+   * - C-7
+     - The mode could be written while locked, a new search needed a disable, the overrides had no defined effect, and a wait of 0 let a count start on the previous band.
+     - low
+     - The mode is taken at the start and later writes are refused, a start is accepted in idle, after BAND_FAIL and while locked, the overrides skip their step, and WAIT_BAND is at least 4.
+     - logic bench: a mode write and a start during the search, a start while locked, both overrides, and every wait register written with 0 (row ``logic_bench``).
+   * - C-8
+     - The phases add up to 21 us before acquisition, and 29 to 31 us with the end-band path at ff and N = 8, against the 25 us stretch row.
+     - low
+     - The trim runs at the tap that the end-band recount holds, and WAIT_PRESET is 3 us.
+     - model bench stretch row ``cold_start``, 23.7 to 24.4 us over the corners.
+   * - C-9
+     - Fits at three temperatures with one run a block and a temperature cost 11 CPU-minutes a corner, outside the model bench's budget.
+     - medium
+     - Each block's three temperatures run in one ngspice process.
+     - the fit's time in the model bench's log. The model bench still takes 10.5 to 12.2 minutes a corner against 10, which stands in ``signoff/pending`` (model_bench_time).
+   * - C-10
+     - The forced ±70 mV step is a chord of the proportional pair's curve, 5 to 16% below its slope, so fc ends that much high after trim.
+     - low
+     - No change to the trim. The rebuilt converter is linear to about ±0.1 V, so the chord and the slope agree, and the model uses the fitted curve of vprop in any case.
+     - model bench rows ``bandwidth`` and ``peaking``.
+
+Repairs after the first closed loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - At ss, -40 °C and 1.14 V cmpl never decided, with vint 5 mV above or below vtl.
+     - high
+     - The latch nodes had not separated when the evaluation pulse ended. A third delay gate lengthens the pulse in both cells, and the dummies that cancel the pair's gate charge switch one buffer delay later (notes cmp-cold-slow and cmp-dummy-timing).
+     - cmp bench rows ``cmpl_above``, ``cmpl_below``, ``cmph_above``, ``cmph_below``, ``cmp_kick`` and ``cmp_pulse`` at every corner and both temperature ends. Run once at the crossings (``doc/crossings.rst``).
+   * - L-2
+     - At ss, -40 °C and 1.14 V the div bench's 3 GHz run got no edge out of div2.
+     - high
+     - The circuit was not at fault. The run drove d2s with a triangle of 0.8 V at 2.3 times that corner's highest frequency, and a sine of the ring's own swing divides correctly there. The chain is now driven by the transistor ring in band 7 with vint and vprop at VDD, and by a sine at 1.25 times that ring's measured frequency, with every input edge counted (note div-overspeed).
+     - divring and divover benches, rows ``div_ring_div2``, ``div_ring_counter``, ``div_ring_tap``, ``div_over_div2``, ``div_over_counter``, ``div_over_tap`` and ``div_over_margin`` at every corner and both temperature ends. Run once at the crossings too (``doc/crossings.rst``).
+   * - L-3
+     - Comparator offset about 15 mV at 3 sigma against the project's own 10 mV.
+     - medium
+     - Both input pairs doubled to 16u/0.5u and the latch devices enlarged, with the kick still at most 0.58 mV·ns. Two double-tail designs were tried and rejected for their kick (note cmp-offset). cmph has little margin, so a 60-sample run gave 10.05 mV.
+     - cmpoff bench rows ``cmpl_offset`` and ``cmph_offset``, 20 samples at every corner.
+   * - L-4
+     - Kvp/Kvi was 1.5 at slow and 2.6 at fast, and vctl took 0.417 mW with ff devices and wcs passives at -40 °C.
+     - high
+     - The same rebuilt converter. It takes 0.388 mW with ff devices and wcs passives at -40 °C, and 0.370 mW at typ.
+     - vctl bench row ``vctl_gain_ratio`` (1.8 to 2.2) at every corner and at -40, 27 and 125 °C, osc bench rows ``osc_kvi``, ``osc_kvp`` and ``osc_vctl_power``, and the model's bandwidth and peaking at the far end of each ramp.
+   * - L-5
+     - The transistor loop had been run at N = 12 only.
+     - medium
+     - The loop bench takes the divide ratio as an option, and ``make loop-modes`` runs N = 8 and N = 10 at typ outside CI.
+     - one run of ``make loop-modes`` (schematic): N = 8 locked in band 0 with 24.3 ps and -31.6 ppm, N = 10 in band 1 with 12.0 ps and -7.0 ppm. That run predates the rebuilt converter and the comparator and cpi changes.
+   * - L-6
+     - At typ 400 MHz sits in band 0 below vmid and bands 5 to 7 serve no mode, so the ramp reserve at N = 8 was not shown.
+     - medium
+     - No change to the bands yet. The model bench ramps N = 8 at every corner both with the target at the search's boundary and unscaled.
+     - model bench row ``ramp_reserve``: the unscaled N = 8 ramps leave 28.9% at typ and 20.1% at fast, against 10%.

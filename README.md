@@ -10,11 +10,20 @@ Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.
                  └───►│ cpp ├─────►│  vprop   │         ┌──▼──┐  ┌──────┐  ┌─────┐
                       └─────┘      └──────────┘         │ d2s ├─►│ div2 ├─►│ cnt ├──► FB
                   lpf: C1 on vint, Rp and C2 on vprop   └─────┘  └──┬───┘  └─────┘
-   cmpl, cmph: vint against vtl and vth at REF/8                    └─► div2 ─► div2 ──► TAP
+   cmpl, cmph: vint against vtl and vth at CMPCK                    └─► div2 ─► div2 ──► TAP
    bias: beta multiplier, rppd ladder (vtl, vmid, vth), pump reference
+
+             ┌──────────── rajtik_logic, REF domain ─────────────┐
+ TAP, FB ───►│ TAP and FB counters, Gray code into REF           ├──► EN, PDEN, HOLD, PRESET[1:0]
+ WLO, WHI ──►│ sequencer: bias, preset, band search, trim,       ├──► FUP, FDN, TRIM[3:0]
+ REF ───────►│ acquire, lock, slip and window watch              ├──► BAND[2:0], DIV[1:0], CMPCK
+ registers ◄►│ register port                                     ├──► LOCK and status
+             └───────────────────────────────────────────────────┘
 ```
 
-The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 2.4 pF of ripple filtering, and vctl adds twice its offset from vmid to the oscillator current, so Kvp is twice Kvi. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
+The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 2.4 pF of ripple filtering. In vctl, two amplifiers hold the ends of an rppd at vprop and vmid, and four times its current is added to the oscillator current, so Kvp is twice Kvi over process and temperature. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
+
+The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brings the loop from reset to lock: it settles the bias, presets vint to vmid, searches the band on TAP counts, trims both pumps from the forced proportional step, and then watches the lock, cycle slips and the integral window. Every block also has a real-number SystemVerilog model (`model/`), fitted at each corner from short transistor benches at -40, 27 and 125 °C, which the model bench runs with the logic in the loop.
 
 ## Results
 
@@ -47,17 +56,19 @@ The model, the logic, the noise budget, the layout and the monitor are not built
 
 ## Use
 
-The project needs the `signoff` command, ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make netlists` | writes `build/netlist/NAME.spice` for the thirteen leaf cells from `xschem/` |
-| `make loop` | the closed loop at 600 MHz on transistors, typical corner, through `signoff sim` (about 20 minutes on one core) |
-| `make test` | the Python tests of the measurement code (`python3 -m pytest -q tests`) |
+| `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 20 minutes on one core) |
+| `make loop-modes` | the transistor loop at N = 8 and N = 10, typical corner, outside CI |
+| `make test` | the Python tests (`python3 -m pytest -q tests`), which also compile the models in Icarus |
 | `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, written to `doc/crossings.rst` |
 | `make plots` | the tuning curves (`doc/tuning.sp`) and the lock transient (`make loop-run`), written to `doc/img/` by `doc/plots.py` |
 
-`.ci/run` installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Repository
 
@@ -66,15 +77,22 @@ The project needs the `signoff` command, ngspice, xschem and the IHP SG13G2 kit 
 | `xschem/` | leaf cells: bias, pfd, cpi, cpp, lpf, vctl, ring (with `ring_stage`), d2s, div2, cnt, cmpl, cmph, obuf |
 | `spice/rajtik_pll.spice` | top level, joining the leaves |
 | `spice/wl_NAME.spice` | estimated wire load of each leaf, dropped once that leaf is drawn |
-| `benches/` | one ngspice deck per block, `ring_loads.spice` (the ring's real next stages) and `loop.py`, the closed-loop bench |
-| `rajtik/` | measurement code: waveforms, duty cycle, band table, reference spur, lock figures |
+| `rtl/` | the calibration logic, one module a file (`rtl/README.rst`) |
+| `model/` | real-number models of the leaves, `rajtik_pll.sv` joining them, `fit.py` and the committed typical parameters `rajtik_params.svh` that it generates |
+| `benches/` | one ngspice deck per block, `ring_loads.spice` (the ring's real next stages), the command benches `loop.py`, `model.py` and `logic.py` with their testbenches, and the crossing corners |
+| `rajtik/` | measurement code: waveforms, duty cycle, band table, reference spur, lock figures, closed-loop response, model runs and the fit |
 | `aid/stand_ins.spice` | behavioural stand-ins with the leaves' ports, used only as a design aid (`python3 benches/loop.py --aid all`) |
-| `signoff/` | `rajtik.toml` (cells, benches, project rows), `rajtik.limits.toml` (the locked corners and limits) and `pending` |
-| `doc/` | design review, design notes, plots and their generator |
+| `signoff/` | `rajtik.toml` (cells, benches, project rows, faults), `ring.toml` (the ring's analog configuration), the locked limits and `pending` |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | calibration and model, design review, crossings, design notes, plots and their generator |
 
 ## Loop bench
 
-`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at 600 MHz. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 1.5 µs at N = 12, with the comparators clocked at REF/8. The method is trap with at most 33 ps a step (50 steps a cycle). The figures are taken from the last ten reference cycles, and the spur from the last four periods of REF/8 (640 ns).
+`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at the target. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 0.96 µs, with the comparators clocked at REF/8. The method is trap with 50 steps an oscillator cycle. The phase and frequency errors are taken from the last ten reference cycles, and the spur from the last three periods of REF/8 (480 ns). At the fast corner the loop is still settling in that window, so the spur there reads a few dB high (note loop-settle-length). The phase error at every REF edge is written to `phase_error.dat`. The bench then fits the model at the corner's temperature, starts it from the same band, vint, vprop, TRIM and FB phase with its tuning table anchored to the measured open-loop frequency, applies the same step, and prints the largest difference of the two phase-error sequences as a share of the step. `--divide 8` or `--divide 10` runs the other modes.
+
+## Model bench
+
+`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp).
 
 ## References
 
