@@ -175,3 +175,8 @@ Repairs after the first closed loop
      - medium
      - No change to the bands yet. The model bench ramps N = 8 at every corner both with the target at the search's boundary and unscaled.
      - model bench row ``ramp_reserve``: the unscaled N = 8 ramps leave 28.9% at typ and 20.1% at fast, against 10%.
+   * - L-7
+     - Found by the first crossings run: the detector's static offset (row ``pfd_offset``, ±25 ps) reached 84.6 ps with ff devices at 125 °C, and 55.4, 46.6 and 30.5 ps at the hot crossings, though it held at the sign-off corners' own temperatures.
+     - medium
+     - Off preset switches leaked into vint and the cpi follower's cascode left saturation when hot. The follower tail went from 5 to 15 uA, the preset switches from 8u to 2u and the up dummy from 1u to 0.9u (note pfd-offset-hot).
+     - pfd bench row ``pfd_offset`` at every corner and both temperature ends, and the second crossings run (``doc/crossings.rst``).
