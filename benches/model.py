@@ -23,6 +23,9 @@ PERIOD = 1 / F_REF
 STEP_PS = 200.0
 SETTLE_US = 6.0
 RECORD_US = 8.0
+# a loop that rings longer than RECORD_US (a peaking of several dB) is run again with this
+# record, so that its figures are still measured
+RECORD_LONG_US = 32.0
 LOCK_LIMIT_US = 60.0
 
 # 165 C in 200 us. A die warms over milliseconds and the loop settles in about
@@ -145,6 +148,17 @@ def step_figures(log):
 
 
 def closed_case(bench, divide, temp, **extra):
+    name = extra.get("name", f"cold_n{divide}_t{temp:g}")
+    try:
+        return closed_run(bench, divide, temp, **extra)
+    except closedloop.UnsettledError as error:
+        if extra.get("record_us", RECORD_US) >= RECORD_LONG_US:
+            raise
+        print(f"# {name}: {error}; run again with {RECORD_LONG_US:g} us after the step", flush=True)
+        return closed_run(bench, divide, temp, **dict(extra, name=f"{name}_long", record_us=RECORD_LONG_US))
+
+
+def closed_run(bench, divide, temp, **extra):
     name = extra.pop("name", f"cold_n{divide}_t{temp:g}")
     plusargs = dict(case="closed", divide=divide, temp=temp, step_ps=STEP_PS, settle_us=SETTLE_US,
                     record_us=RECORD_US, lock_limit_us=LOCK_LIMIT_US)

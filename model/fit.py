@@ -114,7 +114,9 @@ class Runner:
         wire_loads = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("wl_*.spice")))
         circuit = "\n".join([self.corner.cells(), wire_loads, body])
         lines = [f"rajtik model fit: {name}", self.corner.header(), circuit, kit_cells(circuit),
-                 ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+                 # gmin stepping fails on the ring's clamped start and costs about a second a
+                 # point before source stepping finds it; go to source stepping at once
+                 ".option method=trap gminsteps=0", ".control", "set num_threads=1", "set wr_singlescale",
                  "set wr_vecnames", control, ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")

@@ -2,7 +2,10 @@
 
 // Both nodes are solved exactly for piecewise-constant pump currents. Between current
 // changes the outputs are refreshed whenever either node has moved by REFRESH_QUANTUM_V,
-// so that a reader (ring, comparator) is never more than that behind.
+// or after REFRESH_MAX_PS, so that a reader (ring, comparator) is never more than that
+// behind. 1 mV moves the ring by at most 1.8 MHz (the largest Kvp fitted); the charge is
+// kept exactly, so the quantum only delays what the ring sees, by at most 2 ns against the
+// loop's 10 ns (note model-bench-time).
 module lpf (
   input  real VDD,
   input  real VSS,
@@ -16,7 +19,7 @@ module lpf (
 `include "rajtik_params.svh"
 `include "rajtik_common.svh"
 
-  localparam real REFRESH_QUANTUM_V = 100.0e-6;
+  localparam real REFRESH_QUANTUM_V = 1.0e-3;
   localparam real REFRESH_MIN_PS = 2.0;
   localparam real REFRESH_MAX_PS = 2000.0;
 

@@ -7,6 +7,10 @@ WINDOW_HIGH = 0.70
 HALF_POWER = 1 / np.sqrt(2)
 
 
+class UnsettledError(ValueError):
+    """The step response is still moving at the end of its record; a longer record may settle."""
+
+
 def frequency_grid(period, points=4000, lowest=1e4):
     """Log-spaced frequencies from lowest up to the Nyquist frequency of the sampling."""
     return np.logspace(np.log10(lowest), np.log10(0.5 / period), points)
@@ -33,8 +37,8 @@ def step_to_impulse(errors, step):
                          " wrong sign or wrong first edge")
     tail = response[-max(4, len(response) // 20):]
     if np.max(np.abs(tail - 1)) > 0.02:
-        raise ValueError(f"step response has not settled: {np.max(np.abs(tail - 1)):.3f} of the step"
-                         " is left at the end of the record")
+        raise UnsettledError(f"step response has not settled: {np.max(np.abs(tail - 1)):.3f} of the step"
+                             " is left at the end of the record")
     return np.diff(response, prepend=0.0)
 
 

@@ -1,0 +1,53 @@
+Model bench over its time budget
+================================
+
+The model bench has a budget of 10 minutes a corner. In a clean-clone CI run
+of the revision before this change (8 cores, every bench of
+``signoff/rajtik.toml`` running beside it) it took 12.2 minutes at typ,
+12.5 at slow and 12.2 at fast: 5.9 to 6.2 minutes of fit (``model/fit.py``)
+and 6.2 to 6.3 minutes of Icarus.
+
+Cause: two parts, each about half.
+
+- The fit: the ring deck takes 214 to 245 s of the fit's 313 to 354 s. It
+  runs 71 points and three converter steps, each a transient of 8 to 13 ns
+  from its own operating point with a 20 ps step limit. Every operating
+  point failed dynamic and true gmin stepping before source stepping found
+  it.
+- Icarus: each ramp simulates about 230 us, at 0.08 to 0.09 s of cpu time a
+  microsecond once locked. A profile of one ramp run (``perf record`` on
+  ``vvp``) spends half its time in task and function calls and about a
+  quarter in loading real variables, which ``vvp`` does through its VPI
+  layer. Counting calls over 90 us of a locked run gave 293 000 ring steps,
+  79 000 refreshes of the filter's outputs (about one a nanosecond, most of
+  them set by the 2 ns ceiling on the refresh interval) and 62 000 lookups
+  of the ring's table.
+
+Attempts:
+
+1. The fit runs each block's three temperatures in one ngspice process (C-9
+   of the calibration review), from about 11 cpu-minutes a corner to 5 to 6.
+2. ``.option gminsteps=0`` in the fit's decks, so that ngspice goes to source
+   stepping at once: 23.8 s against 29.9 s for the first eight ring points
+   at typ, and the same frequencies within 0.16 MHz (0.02%). The whole fit
+   then took 313 s against 354 s. The filter model's refresh quantum went
+   from 0.1 mV to 1 mV: four cold starts with the 200 ps step at typ took
+   17.8 s of cpu time against 27.2 s, and bandwidth and peaking moved by at
+   most 0.004 MHz and 0.004 dB (committed typical parameters). The ramps
+   hardly change, because the 2 ns ceiling sets their refreshes.
+3. Tried and dropped: a ceiling of 50 ns on the refresh interval cut the
+   refreshes by half and the cpu time of a ramp run by about 28%, but it
+   moved the bandwidth at typ from 2.06 to 3.65 MHz and the peaking from
+   0.86 to 0.40 dB. After a short pump pulse the bump on vprop is below the
+   quantum, and the next refresh came only after it had decayed, so the
+   ring never saw the proportional path's phase correction. The 2 ns
+   ceiling stays. Taking the converter's poles at every other ring step in
+   place of every step gave no gain above the spread of the timings.
+
+The model bench at typ then took 11.6 minutes by hand with two loop runs
+beside it (fit 5.9 minutes, Icarus 5.6 minutes). The time that the CI run of
+this revision measured is in the README. The row stays in
+``signoff/pending`` (model_bench_time) while it is over 10 minutes. What is
+left to try is a ring model that does less per step (fewer real variables and
+calls) and a shorter ring fit; the fit's CPU time could also be spread over
+more than one process, which would meet the minutes but not the CPU time.
