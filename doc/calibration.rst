@@ -23,7 +23,7 @@ The sequence starts when ``CTRL.enable`` is set and ``CTRL.start`` is written wi
      - waits ``WAIT_BIAS`` (default 64 cycles, 1.28 us)
    * - preset
      - PRESET vmid, HOLD high, BAND 4
-     - waits ``WAIT_PRESET`` (default 150 cycles, 3 us) for C1 to reach vmid through the ladder
+     - waits ``WAIT_PRESET`` (default 152 cycles, 3.04 us) for C1 to reach vmid through the ladder
    * - search
      - PRESET vmid, HOLD high
      - three bits, then the neighbour, then the end-band recount

@@ -45,8 +45,12 @@ Attempts:
    place of every step gave no gain above the spread of the timings.
 
 The model bench at typ then took 11.6 minutes by hand with two loop runs
-beside it (fit 5.9 minutes, Icarus 5.6 minutes). The time that the CI run of
-this revision measured is in the README. The row stays in
+beside it (fit 5.9 minutes, Icarus 5.6 minutes). In the clean-clone CI run of
+commit a1321e5 it took 11.6 to 11.9 minutes a corner: Icarus 5.1 to 5.4
+minutes against 6.2 to 6.3 before, and the fit 6.3 to 6.5 minutes against 5.9
+to 6.2. That machine was busier than in the run before: the detector deck,
+which the change does not touch, took 46 to 52 s against 40 to 41 s, so the
+fit's gain does not show in it. The row stays in
 ``signoff/pending`` (model_bench_time) while it is over 10 minutes. What is
 left to try is a ring model that does less per step (fewer real variables and
 calls) and a shorter ring fit; the fit's CPU time could also be spread over

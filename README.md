@@ -27,32 +27,45 @@ The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brin
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet) and comes from the named bench through `signoff run signoff/rajtik.toml`. The loop row is the whole transistor deck, with nothing behavioural in it.
+Every figure below comes from one `signoff run signoff/rajtik.toml` in a clean-clone `.ci/run` of commit a1321e5 on 8 cores, except the two rows marked `make loop-modes`. The Source column says what was simulated: *schematic* is the transistor circuit of the xschem schematics with estimated wire loads (no block is drawn yet), with nothing behavioural in it; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same schematics; *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
 
-| Row | Limit | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| lowest band at the window's bottom (MHz) | ≤ 400 | 300.5 | 278.1 | 324.9 | osc, worse of -40 and 125 °C |
-| highest band at the window's top (MHz) | ≥ 600 | 1268.6 | 1048.3 | 1500.9 | osc, worse of -40 and 125 °C |
-| least overlap of adjacent bands (%) | ≥ 5 | 74.1 | 67.8 | 80.9 | osc, worse of -40 and 125 °C |
-| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 333.4 / 1205.7 | 306.9 / 998.7 | 361.2 / 1423.2 | osc, worse of -40 and 125 °C |
-| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers tested at 3000 | 1611 | 1297 | 1962 | osc, higher of -40 and 125 °C |
-| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.3 | 5.6 | 1.8 | drift |
-| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.5 to 49.7 | 48.6 to 50.0 | 48.4 to 49.5 | obuf, driven by ring and vctl |
-| largest phase error, last ten REF cycles (ps) | ≤ 100 | 17.2 | 7.1 | 24.9 | loop |
-| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 40.5 | 23.7 | 9.4 | loop |
-| reference spur at 600 MHz (dBc) | ≤ -32 | -53.9 | -61.9 | -52.2 | loop, comparators clocked at REF/8 |
-| power at 600 MHz, buffer included (mW) | ≤ 14 | 2.45 | 2.02 | 3.01 | loop (limit at typ only) |
-| model against transistors, phase step (%) | ≤ 20 | none | none | none | needs the model |
+| Row | Limit | typ | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| lowest band at the window's bottom (MHz) | ≤ 400 | 304.0 | 282.8 | 323.8 | schematic | osc |
+| highest band at the window's top (MHz) | ≥ 600 | 1264.9 | 1048.5 | 1490.9 | schematic | osc |
+| least overlap of adjacent bands (%) | ≥ 5 | 70.2 | 63.2 | 77.8 | schematic | osc |
+| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 336.3 / 1202.7 | 311.0 / 1000.0 | 359.7 / 1414.3 | schematic | osc |
+| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers counted at 1.25 times it | 1592 | 1287 | 1934 | schematic | osc, divover (every pulse counted at each temperature end) |
+| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.4 | 5.4 | 2.2 | schematic | drift |
+| Kvp/Kvi of the converter, -40, 27 and 125 °C | 1.8 to 2.2 | 1.96 to 2.04 | 1.96 to 2.05 | 1.96 to 2.04 | schematic | vctl |
+| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.7 to 49.5 | 48.8 to 49.7 | 48.5 to 49.5 | schematic | obuf, driven by ring and vctl |
+| comparator offset, 3 sigma of 20 mismatch samples (mV) | within ±10 | cmpl 6.1, cmph 8.1 | | | schematic | cmpoff (typical corner only) |
+| largest phase error, last ten REF cycles (ps) | ≤ 100 | 39.4 | 14.2 | 52.3 | schematic | loop, N = 12 |
+| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 3.2 | 1.2 | -2.3 | schematic | loop, N = 12 |
+| reference spur at 600 MHz (dBc) | ≤ -32 | -52.9 | -66.8 | -47.3 | schematic | loop, N = 12 |
+| power at 600 MHz, buffer included (mW) | ≤ 14 at typ | 2.44 | 2.01 | 3.00 | schematic | loop, N = 12 |
+| loop at N = 8: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 15.1, -36.6, -50.5, 1.87 | | | schematic | `make loop-modes` |
+| loop at N = 10: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 16.2, 7.2, -53.6, 2.16 | | | schematic | `make loop-modes` |
+| model against transistors, 1 ns phase step (% of the step) | ≤ 20 | 8.2 | 8.2 | 11.2 | model and schematic | loop |
+| closed-loop bandwidth after trim, every mode and temperature (MHz) | 1.75 to 3.25 | 1.99 to 2.26 | 2.20 to 2.41 | 1.97 to 2.39 | model | model |
+| jitter-transfer peaking after trim, every mode and temperature (dB) | ≤ 1.5 | 0.84 to 1.05 | 0.68 to 0.90 | 0.93 to 1.23 | model | model |
+| vint's least distance from a window edge, ramps -40 to 125 °C and back (%) | ≥ 10 | 28.9 | 25.7 | 20.1 | model | model |
+| losses of lock and band changes during the ramps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model | model |
+| cold start to lock with search and trim (µs) | ≤ 25 (stretch) | 23.7 | 24.4 | 24.4 | model | model |
+| starts with vint at VDD that never lock; failed model checks | 0; 0 | 0; 0 | 0; 0 | 0; 0 | model | model |
+| failed checks of the logic bench; outputs unknown after reset | 0; 0 | 0; 0 | | | logic | logic (no corner) |
 
-All figures come from one `signoff run signoff/rajtik.toml` of this revision. The loop chose band 2 with vint preset to 0.586 V at typ, band 3 at 0.547 V at slow and band 1 at 0.636 V at fast. At typ the whole loop bench took 21.1 minutes on one core with the other benches running beside it (18.7 minutes in an earlier run of the same deck on a quieter machine), of which the closed-loop run was 19.1 minutes. The project's own rows for each block (bias, detector, pumps, converter, dividers, comparators, buffer) are in `signoff/rajtik.toml`. All of them are met except the comparators' offset (about 15 mV at 3 sigma against 10 mV), which stands in `signoff/pending`.
+At N = 12 the loop bench chose band 2 with vint preset to 0.585 V at typ, band 3 at 0.543 V at slow and band 1 at 0.640 V at fast; at typ it chose band 0 at 0.508 V for N = 8 and band 1 at 0.552 V for N = 10. The two `make loop-modes` runs used the deck and models of the same commit, run outside CI (14.9 and 16.2 minutes, both at once); their spur is the largest sideband at 6.25 MHz, with the comparators clocked at REF/8. The spur is read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run; at fast the loop is still settling in that window, so that figure reads a few dB high (note loop-settle-length). The model rows at each corner take every mode (N = 8, 10, 12) and temperature after trim, and the ramps from each end after a search at that end with the target at the search's decision boundary; the cold start is the longest over modes and temperatures. At fast with N = 8 the trim takes code 0 and raises TRIM_FAIL, because band 0 runs 1.23 times the target at vmid and the proportional step spans more than the trim's 2 to 1; the loop still locks with bandwidth and peaking inside their limits, and the case stands in `signoff/pending` (trim_range). The comparator offsets pass at 20 mismatch samples; a 60-sample run of cmph gave 10.05 mV, so its margin is thin.
+
+The same CI run took 44 minutes on 8 cores, sign-off of both configurations and the three planted faults included. The loop bench took 19.4, 18.1 and 21.2 minutes at typ, slow and fast (closed-loop run 14.6, 13.7 and 15.8 minutes, the model comparison about 3 minutes), against its budget of 25. The model bench took 11.6 to 11.9 minutes a corner (fit 6.3 to 6.5 minutes, Icarus 5.1 to 5.4) against its budget of 10, which stands in `signoff/pending` (model_bench_time, note model-bench-time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
 
 ![tuning curves](doc/img/tuning.png)
 
-The tuning curves are from `doc/tuning.sp` at the typical corner (`make plots`, schematic). The lock transient below is from the typical loop run of the same sign-off run (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, schematic).
+The tuning curves are from `doc/tuning.sp` at the typical corner (`make plots`, schematic). The lock transient below is from the typical loop run of the CI run named above (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, schematic): the 1 ns REF step at 0 and the phase error at every REF edge after it.
 
 ![lock transient](doc/img/lock.png)
 
-The model, the logic, the noise budget, the layout and the monitor are not built yet, so bandwidth, peaking, random jitter, the temperature ramps, cold start and the logic and flow rows have no figure. They stand in `signoff/pending` with every other unmet row.
+Not built yet, so without a figure and in `signoff/pending`: the noise budget (random jitter and the oscillator's figure of merit), the frequency monitor, the OpenROAD flow of the logic, the drawn ring and its layout fault, and the datasheet.
 
 ## Use
 
@@ -92,7 +105,7 @@ The project needs the `signoff` command, ngspice, xschem, Icarus Verilog, Yosys 
 
 ## Model bench
 
-`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp).
+`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled).
 
 ## References
 
