@@ -50,7 +50,11 @@ commit a1321e5 it took 11.6 to 11.9 minutes a corner: Icarus 5.1 to 5.4
 minutes against 6.2 to 6.3 before, and the fit 6.3 to 6.5 minutes against 5.9
 to 6.2. That machine was busier than in the run before: the detector deck,
 which the change does not touch, took 46 to 52 s against 40 to 41 s, so the
-fit's gain does not show in it. The row stays in
+fit's gain does not show in it. A second clean-clone run of the same code
+(commit c5c96f2) took 9.7 to 9.9 minutes a corner (fit 5.1 to 5.3 minutes with
+the ring deck at 200 s at typ and the detector deck at 40 s as before, Icarus
+4.5 to 4.6 minutes). The bench therefore meets its 10 minutes only when the
+machine is less busy, and the row stays listed. The row stays in
 ``signoff/pending`` (model_bench_time) while it is over 10 minutes. What is
 left to try is a ring model that does less per step (fewer real variables and
 calls) and a shorter ring fit; the fit's CPU time could also be spread over

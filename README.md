@@ -27,7 +27,7 @@ The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brin
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/rajtik.toml` in a clean-clone `.ci/run` of commit a1321e5 on 8 cores, except the two rows marked `make loop-modes`. The Source column says what was simulated: *schematic* is the transistor circuit of the xschem schematics with estimated wire loads (no block is drawn yet), with nothing behavioural in it; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same schematics; *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
+Every figure below comes from one `signoff run signoff/rajtik.toml` in a clean-clone `.ci/run` of commit a1321e5 on 8 cores (a second clean-clone run on commit c5c96f2, which changed only documents, gave every figure the same), except the two rows marked `make loop-modes`. The Source column says what was simulated: *schematic* is the transistor circuit of the xschem schematics with estimated wire loads (no block is drawn yet), with nothing behavioural in it; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same schematics; *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
 
 | Row | Limit | typ | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from one `signoff run signoff/rajtik.toml` in a clean-c
 
 At N = 12 the loop bench chose band 2 with vint preset to 0.585 V at typ, band 3 at 0.543 V at slow and band 1 at 0.640 V at fast; at typ it chose band 0 at 0.508 V for N = 8 and band 1 at 0.552 V for N = 10. The two `make loop-modes` runs used the deck and models of the same commit, run outside CI (14.9 and 16.2 minutes, both at once); their spur is the largest sideband at 6.25 MHz, with the comparators clocked at REF/8. The spur is read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run; at fast the loop is still settling in that window, so that figure reads a few dB high (note loop-settle-length). The model rows at each corner take every mode (N = 8, 10, 12) and temperature after trim, and the ramps from each end after a search at that end with the target at the search's decision boundary; the cold start is the longest over modes and temperatures. At fast with N = 8 the trim takes code 0 and raises TRIM_FAIL, because band 0 runs 1.23 times the target at vmid and the proportional step spans more than the trim's 2 to 1; the loop still locks with bandwidth and peaking inside their limits, and the case stands in `signoff/pending` (trim_range). The comparator offsets pass at 20 mismatch samples; a 60-sample run of cmph gave 10.05 mV, so its margin is thin.
 
-The same CI run took 44 minutes on 8 cores, sign-off of both configurations and the three planted faults included. The loop bench took 19.4, 18.1 and 21.2 minutes at typ, slow and fast (closed-loop run 14.6, 13.7 and 15.8 minutes, the model comparison about 3 minutes), against its budget of 25. The model bench took 11.6 to 11.9 minutes a corner (fit 6.3 to 6.5 minutes, Icarus 5.1 to 5.4) against its budget of 10, which stands in `signoff/pending` (model_bench_time, note model-bench-time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
+The two CI runs took 44 and 46 minutes on 8 cores, sign-off of both configurations and the three planted faults included. The loop bench took 19.4, 18.1 and 21.2 minutes at typ, slow and fast in the first and 19.1, 17.0 and 21.1 in the second (closed-loop run 13 to 16 minutes, the model comparison about 3 minutes), against its budget of 25. The model bench took 11.6 to 11.9 minutes a corner in the first run (fit 6.3 to 6.5 minutes, Icarus 5.1 to 5.4) and 9.7 to 9.9 in the second (fit 5.1 to 5.3, Icarus 4.5 to 4.6), against its budget of 10; since it meets 10 only on a less busy machine, it stands in `signoff/pending` (model_bench_time, note model-bench-time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
 
 ![tuning curves](doc/img/tuning.png)
 
