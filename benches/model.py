@@ -148,7 +148,7 @@ def step_figures(log):
 
 
 def closed_case(bench, divide, temp, **extra):
-    name = extra.get("name", f"cold_n{divide}_t{temp:g}")
+    name = extra.setdefault("name", f"cold_n{divide}_t{temp:g}")
     try:
         return closed_run(bench, divide, temp, **extra)
     except closedloop.UnsettledError as error:
@@ -159,7 +159,7 @@ def closed_case(bench, divide, temp, **extra):
 
 
 def closed_run(bench, divide, temp, **extra):
-    name = extra.pop("name", f"cold_n{divide}_t{temp:g}")
+    name = extra.pop("name")
     plusargs = dict(case="closed", divide=divide, temp=temp, step_ps=STEP_PS, settle_us=SETTLE_US,
                     record_us=RECORD_US, lock_limit_us=LOCK_LIMIT_US)
     plusargs.update(extra)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from rajtik import closedloop
-from rajtik.closedloop import (bandwidth_and_peaking, boundary_scale, bracketing_bands, equation_figures,
-                               ramp_reserve, slips, status_events, step_figures, step_response, step_to_impulse)
+from rajtik.closedloop import (UnsettledError, bandwidth_and_peaking, boundary_scale, bracketing_bands,
+                               equation_figures, ramp_reserve, slips, status_events, step_figures, step_response,
+                               step_to_impulse)
 
 PERIOD = 20e-9
 STEP = 200e-12
@@ -54,7 +54,7 @@ def test_step_sign_is_checked():
 
 def test_unsettled_record_fails():
     # its own class, so that the model bench can run the case again with a longer record
-    with pytest.raises(closedloop.UnsettledError, match="not settled"):
+    with pytest.raises(UnsettledError, match="not settled"):
         step_figures(second_order_errors(1.2e6, 0.7, samples=15), STEP, PERIOD)
 
 
