@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test signoff clean loop loop-run plots
 
-all: netlists
+all: netlists build/layout/ring.gds
 
 netlists: $(NETLISTS)
 
@@ -36,10 +36,11 @@ signoff: netlists
 # plots for the datasheet: tuning curves from doc/tuning.sp, lock transient from a closed-loop run
 # (by default `make loop-run`; LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat takes signoff's)
 LOOP_DATA ?= build/loop/closed.dat
+PYTHON_EXE ?= python3
 
-plots: doc/img/tuning.png doc/img/lock.png
+plots: doc/img/tuning.png doc/img/lock.png doc/img/ring_layout.png
 
-doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists
+doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists build/extracted/ring.spice
 	@mkdir -p build/tuning
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/tuning/
 	cd build/tuning && ngspice -b ../../doc/tuning.sp > tuning.log 2>&1
@@ -71,3 +72,18 @@ CROSSING_COMMAND := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --cor
 crossings: netlists
 	-$(CROSSING_COMMAND) > build/crossings.log 2>&1
 	python3 benches/crossings.py build/crossings doc/crossings.rst --command "$(CROSSING_COMMAND)"
+
+# the drawn ring core, from its Magic script
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1
+	@grep -q "magic drc: 0" build/layout/ring.log || { grep -A20 "magic drc" build/layout/ring.log; exit 1; }
+	@test -s $@
+
+build/extracted/ring.spice: build/layout/ring.gds netlists
+	signoff extract signoff/ring.toml ring
+
+doc/img/ring_layout.png: build/layout/ring.gds doc/layout.py
+	$(PYTHON_EXE) doc/layout.py $< $@

@@ -24,9 +24,7 @@ vband band 0 {vdd}
 xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
 xring vddr 0 vcn vcp band band band p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-.include $ROOT/spice/wl_ring.spice
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band band band 0 wl_ring
 
 .include $ROOT/spice/wl_d2s.spice
 .include $ROOT/spice/wl_div2.spice

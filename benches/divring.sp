@@ -19,9 +19,7 @@ vband band 0 {vdd}
 xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
 xring vddr 0 vcn vcp band band band p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-.include $ROOT/spice/wl_ring.spice
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band band band 0 wl_ring
 
 .include $ROOT/spice/wl_d2s.spice
 .include $ROOT/spice/wl_div2.spice
@@ -72,8 +70,8 @@ define edges(y, tt, th, ta, tb) ( floor(0.5 + mean((lo(y) le th) and (hi(y) gt t
 * 3 of TAP) and the ring's rising edges inside it are counted, so one dropped or extra pulse
 * anywhere in it moves the ratio by 1/12 of a div2 cycle or more; the windows open at each
 * output's second edge because cnt has no reset and may spend its first FB cycle leaving its
-* power-up state
-tran 10p 46n 0 10p
+* power-up state; 64 ns holds two such windows at the extracted ring's 910 MHz at slow
+tran 10p 64n 0 10p
 let th = v(vdd_load)[0]/2
 let dring = v(p0) - v(n0)
 meas tran tr_a when v(p0)=v(n0) rise=1 td=3n

@@ -20,9 +20,7 @@ vb0 band0 0 0
 xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-.include $ROOT/spice/wl_ring.spice
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band2 band1 band0 0 wl_ring
 
 * real next stages, on a supply of their own
 vload vddl 0 {vdd}

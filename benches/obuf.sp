@@ -1,7 +1,6 @@
 obuf duty cycle and power, driven by the ring and vctl at 600 MHz
 
 .include $ROOT/spice/wl_obuf.spice
-.include $ROOT/spice/wl_ring.spice
 .include $ROOT/spice/wl_vctl.spice
 .param b2=0 b1=1 b0=1 kint=0.5
 
@@ -25,7 +24,6 @@ VB0 band0 0 {b0*vdd}
 XCONV vddr 0 vint vprop vmid nbias vcn vcp vctl
 XRING vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 XWLCONV vint vprop vmid nbias vcn vcp 0 wl_vctl
-XWLRING p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band2 band1 band0 0 wl_ring
 
 * feedback path on p0, n0 as rajtik_pll places it
 .include $ROOT/spice/wl_d2s.spice

@@ -23,9 +23,7 @@ xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
 
 * ring under test
-.include $ROOT/spice/wl_ring.spice
 xring vddr 0 vcn vcp band band band p0 p1 p2 p3 n0 n1 n2 n3 ring
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band band band 0 wl_ring
 
 * next stages
 .include $ROOT/build/netlist/d2s.spice
@@ -39,7 +37,9 @@ xfeedback p0 n0 vddl 0 feedback_load
 xoutput p2 n2 vddl 0 output_load
 
 .ic v(p0)={vdd} v(n0)=0
-.option method=trap
+* the extracted ring has no unique operating point at slow and cold; 1 Tohm to ground on each node lets the
+* operating point with the initial condition converge
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1

@@ -180,3 +180,33 @@ Repairs after the first closed loop
      - medium
      - Off preset switches leaked into vint and the cpi follower's cascode left saturation when hot. The follower tail went from 5 to 15 uA, the preset switches from 8u to 2u and the up dummy from 1u to 0.9u (note pfd-offset-hot).
      - pfd bench row ``pfd_offset`` at every corner and both temperature ends, and the second crossings run (``doc/crossings.rst``).
+
+Drawn ring
+----------
+
+The drawn ring (``layout/ring.tcl``), its schematic with the phase loads and the band inverters as two devices, the extracted netlist and the extracted oscillator figures were given, with the specification and the plan, to a reviewer who had no part in them. The reviewer worked the cases by arithmetic on the extraction and the kit's files and by three short ngspice decks on the extracted ring. The band plan was not changed, so it had no review of its own beyond this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - P0 and N3 ran on the outer Metal5 lines with a neighbour on one side only, so they carried 50 to 52 fF of wire against 58 to 60 fF on the inner lines (the differential partner counted twice). The obuf-like dummy (nmos 1 um, pmos 2 um) drew 4.2 fF per edge against 9.5 fF and 16 fC through the bias resistor of the real obuf input. In the extracted ring the P0/N0 crossings sat 58.2 per mille of the period from their ideal place against 55.1 for P2/N2.
+     - low
+     - A grounded Metal5 line runs beside P0 and beside N3, and the obuf-like dummy is five fingers (nmos 2.5 um, pmos 5 um). The extracted wire on the eight phases is now 61.4 to 63.9 fF, the partner counted twice.
+     - LVS of the ring (the dummies are in the schematic), the ring's row ``ring_top`` and the obuf bench's duty cycle with mismatch on the extracted ring (row ``duty_cycle``). The phase spacing itself has no row.
+   * - D-2
+     - The rails were 1.2 um of Metal1 and Metal2 fed from the left end, about 0.041 Ω/um. At the fast corner, 125 °C and 600 MHz, stage 3 saw 3.8 mV less on each rail, which lowered the ring by 2.1% at fixed vint. The capacitance-only extraction does not show it. Each half's supply path had one via3 cut at each end of its strap, 0.39 mA at the highest frequency against 0.4 mA a cut.
+     - low
+     - Metal3 and Metal4 run over both rails, joined every 0.6 um, which about halves their resistance. The straps to the starved nodes and the output are doubled. The macro's grid must still feed the rails from both ends.
+     - DRC and LVS of the ring. No bench simulates the rails' resistance, because the extraction is capacitance only.
+   * - D-3
+     - At the slow corner the frequency at fixed vint at the bottom of the window (0.30 of VDD, band 7) rose 15.1% from -40 to 125 °C, above the 10% of the drift budget.
+     - low
+     - No change. The budget and the drift row are set at vmid, where the loop works. The model is fitted at -40, 27 and 125 °C along the whole window, so the ramps see the larger drift at the window's bottom.
+     - drift bench row ``drift`` (vmid) and the model bench's ramps (rows ``ramp_reserve``, ``ramp_unlocks``, ``ramp_band_changes``).

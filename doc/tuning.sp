@@ -5,12 +5,11 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../netlist/vctl.spice
-.include ../netlist/ring.spice
+.include ../extracted/ring.spice
 .include ../netlist/d2s.spice
 .include ../netlist/div2.spice
 .include ../netlist/obuf.spice
 .include ../../spice/wl_vctl.spice
-.include ../../spice/wl_ring.spice
 .include ../../spice/wl_d2s.spice
 .include ../../spice/wl_div2.spice
 .include ../../spice/wl_obuf.spice
@@ -33,7 +32,6 @@ vb0 band0 0 {b0*vdd}
 xconv vddr 0 vint vprop vmid nbias vcn vcp vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band2 band1 band0 0 wl_ring
 xfeedback p0 n0 vddl 0 feedback_load
 xoutput p2 n2 vddl 0 output_load
 .ic v(p0)={vdd} v(n0)=0 v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}

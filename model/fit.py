@@ -435,8 +435,9 @@ def ring_schedule():
 
 
 def expected_frequency(band, fraction, offset):
-    """A low guess of the frequency, so that the window holds enough periods."""
-    return 220e6 * (6 + band) / 6 * (max(fraction, 0.1) + 0.1 + 2 * max(min(offset, 0.1), -0.1)) / 0.4
+    """A low guess of the frequency, so that the window holds enough periods. It sits about 8%
+    under the extracted ring at slow and -40 C."""
+    return 150e6 * (6 + band) / 6 * (max(fraction, 0.1) + 0.1 + 2 * max(min(offset, 0.1), -0.1)) / 0.4
 
 
 def ring_timing(point):
@@ -500,7 +501,6 @@ rb0 band0_s band0 1k
 xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
 xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
-xwlring p0 p1 p2 p3 n0 n1 n2 n3 vcn vcp band2 band1 band0 0 wl_ring
 
 * feedback path as in the top level; the counter and the tap load only Q2 and are
 * measured apart, because they would double the time of this run

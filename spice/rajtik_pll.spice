@@ -21,7 +21,6 @@ xwllpf VINT VPROP VSS wl_lpf
 xvctl VDD VSS VINT VPROP VMID NBIAS VCN VCP vctl
 xwlvctl VINT VPROP VMID NBIAS VCN VCP VSS wl_vctl
 xring VDD VSS VCN VCP BAND2 BAND1 BAND0 P0 P1 P2 P3 N0 N1 N2 N3 ring
-xwlring P0 P1 P2 P3 N0 N1 N2 N3 VCN VCP BAND2 BAND1 BAND0 VSS wl_ring
 
 * feedback divider and monitor tap
 xd2s VDD VSS P0 N0 CKD d2s

@@ -80,10 +80,17 @@ C {lab_pin.sym} 820 -180 0 0 {name=l54 lab=N2}
 C {lab_pin.sym} 980 -400 0 1 {name=l55 lab=P3}
 C {lab_pin.sym} 980 -380 0 1 {name=l56 lab=N3}
 T {stage 0 takes its inputs crossed, giving the odd differential inversion} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=xi0 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l57 lab=BAND0}
-C {lab_pin.sym} 40 0 0 1 {name=l58 lab=BAND0_B}
-T {drives six small gates} 45 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l201 lab=BAND0_B}
+C {lab_pin.sym} -20 0 0 0 {name=l202 lab=BAND0}
+C {lab_pin.sym} 20 30 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l204 lab=VSS}
+T {band inverter, drives six small gates} 45 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l205 lab=BAND0_B}
+C {lab_pin.sym} -20 200 0 0 {name=l206 lab=BAND0}
+C {lab_pin.sym} 20 170 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 20 200 0 1 {name=l208 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNT0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l59 lab=VCN}
 C {lab_pin.sym} 180 0 0 0 {name=l60 lab=BAND0}
@@ -120,10 +127,17 @@ C {lab_pin.sym} 580 200 0 0 {name=l80 lab=BAND0}
 C {lab_pin.sym} 620 170 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 620 200 0 1 {name=l82 lab=VDD}
 T {holds the unused segment off} 645 190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 0 0 0 {name=xi1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1360 0 0 0 {name=l83 lab=BAND1}
-C {lab_pin.sym} 1440 0 0 1 {name=l84 lab=BAND1_B}
-T {drives six small gates} 1445 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l209 lab=BAND1_B}
+C {lab_pin.sym} 1380 0 0 0 {name=l210 lab=BAND1}
+C {lab_pin.sym} 1420 30 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1420 0 0 1 {name=l212 lab=VSS}
+T {band inverter, drives six small gates} 1445 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l213 lab=BAND1_B}
+C {lab_pin.sym} 1380 200 0 0 {name=l214 lab=BAND1}
+C {lab_pin.sym} 1420 170 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 1420 200 0 1 {name=l216 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l85 lab=VCN}
 C {lab_pin.sym} 1580 0 0 0 {name=l86 lab=BAND1}
@@ -160,10 +174,17 @@ C {lab_pin.sym} 1980 200 0 0 {name=l106 lab=BAND1}
 C {lab_pin.sym} 2020 170 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2020 200 0 1 {name=l108 lab=VDD}
 T {holds the unused segment off} 2045 190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 0 0 0 {name=xi2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2760 0 0 0 {name=l109 lab=BAND2}
-C {lab_pin.sym} 2840 0 0 1 {name=l110 lab=BAND2_B}
-T {drives six small gates} 2845 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l217 lab=BAND2_B}
+C {lab_pin.sym} 2780 0 0 0 {name=l218 lab=BAND2}
+C {lab_pin.sym} 2820 30 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2820 0 0 1 {name=l220 lab=VSS}
+T {band inverter, drives six small gates} 2845 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 230 0 1 {name=l221 lab=BAND2_B}
+C {lab_pin.sym} 2780 200 0 0 {name=l222 lab=BAND2}
+C {lab_pin.sym} 2820 170 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 2820 200 0 1 {name=l224 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MNT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l111 lab=VCN}
 C {lab_pin.sym} 2980 0 0 0 {name=l112 lab=BAND2}
@@ -200,3 +221,84 @@ C {lab_pin.sym} 3380 200 0 0 {name=l132 lab=BAND2}
 C {lab_pin.sym} 3420 170 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 3420 200 0 1 {name=l134 lab=VDD}
 T {holds the unused segment off} 3445 190 0 0 0.2 0.2 {}
+T {phase loads: with d2s on P0/N0 and obuf on P2/N2, every phase sees one input of each; an obuf input draws about the charge of five fingers} 0 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MLPP0 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} -20 500 0 0 {name=l226 lab=P0}
+C {lab_pin.sym} 20 470 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MLNP0 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} -20 700 0 0 {name=l230 lab=P0}
+C {lab_pin.sym} 20 730 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MLPN0 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 180 500 0 0 {name=l234 lab=N0}
+C {lab_pin.sym} 220 470 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 220 500 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MLNN0 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 670 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 180 700 0 0 {name=l238 lab=N0}
+C {lab_pin.sym} 220 730 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 220 700 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MLPP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 380 500 0 0 {name=l242 lab=P2}
+C {lab_pin.sym} 420 470 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 420 500 0 1 {name=l244 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MLNP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 380 700 0 0 {name=l246 lab=P2}
+C {lab_pin.sym} 420 730 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 420 700 0 1 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MLPN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 530 0 1 {name=l249 lab=VDD}
+C {lab_pin.sym} 580 500 0 0 {name=l250 lab=N2}
+C {lab_pin.sym} 620 470 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 620 500 0 1 {name=l252 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MLNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 580 700 0 0 {name=l254 lab=N2}
+C {lab_pin.sym} 620 730 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 620 700 0 1 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MLPP1 l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 780 500 0 0 {name=l258 lab=P1}
+C {lab_pin.sym} 820 470 0 1 {name=l259 lab=VDD}
+C {lab_pin.sym} 820 500 0 1 {name=l260 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MLNP1 l=0.13u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l261 lab=VSS}
+C {lab_pin.sym} 780 700 0 0 {name=l262 lab=P1}
+C {lab_pin.sym} 820 730 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 820 700 0 1 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MLPN1 l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 1 {name=l265 lab=VDD}
+C {lab_pin.sym} 980 500 0 0 {name=l266 lab=N1}
+C {lab_pin.sym} 1020 470 0 1 {name=l267 lab=VDD}
+C {lab_pin.sym} 1020 500 0 1 {name=l268 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MLNN1 l=0.13u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 1 {name=l269 lab=VSS}
+C {lab_pin.sym} 980 700 0 0 {name=l270 lab=N1}
+C {lab_pin.sym} 1020 730 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 1020 700 0 1 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MLPP3 l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 1 {name=l273 lab=VDD}
+C {lab_pin.sym} 1180 500 0 0 {name=l274 lab=P3}
+C {lab_pin.sym} 1220 470 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 1220 500 0 1 {name=l276 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MLNP3 l=0.13u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l277 lab=VSS}
+C {lab_pin.sym} 1180 700 0 0 {name=l278 lab=P3}
+C {lab_pin.sym} 1220 730 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 1220 700 0 1 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MLPN3 l=0.13u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 1 {name=l281 lab=VDD}
+C {lab_pin.sym} 1380 500 0 0 {name=l282 lab=N3}
+C {lab_pin.sym} 1420 470 0 1 {name=l283 lab=VDD}
+C {lab_pin.sym} 1420 500 0 1 {name=l284 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MLNN3 l=0.13u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l285 lab=VSS}
+C {lab_pin.sym} 1380 700 0 0 {name=l286 lab=N3}
+C {lab_pin.sym} 1420 730 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 1420 700 0 1 {name=l288 lab=VSS}

@@ -1,6 +1,6 @@
 # Rajtik
 
-Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. It multiplies a 50 MHz reference to 400, 500 or 600 MHz (N = 8, 10 or 12), drives the lane driver's differential input, and gives a monitor tap at an eighth of the output. The loop is a dual-path charge-pump PLL around a four-stage differential ring with a cross-coupled NMOS pair in each stage and eight overlapping bands. Every analog block is a transistor circuit of kit devices, drawn as an xschem schematic, and the loop is closed on those transistors in ngspice.
+Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. It multiplies a 50 MHz reference to 400, 500 or 600 MHz (N = 8, 10 or 12), drives the lane driver's differential input, and gives a monitor tap at an eighth of the output. The loop is a dual-path charge-pump PLL around a four-stage differential ring with a cross-coupled NMOS pair in each stage and eight overlapping bands. Every analog block is a transistor circuit of kit devices, drawn as an xschem schematic, and the loop is closed on those transistors in ngspice. The ring core is also laid out in Magic, and every bench that holds the ring simulates its extracted netlist.
 
 ```
  REF ──►┌─────┐ up/dn ┌─────┐ vint ┌──────────┐ vcn,vcp ┌──────┐ P2/N2 ┌──────┐
@@ -67,21 +67,33 @@ The tuning curves are from `doc/tuning.sp` at the typical corner (`make plots`, 
 
 Not built yet, so without a figure and in `signoff/pending`: the noise budget (random jitter and the oscillator's figure of merit), the frequency monitor, the OpenROAD flow of the logic, the drawn ring and its layout fault, and the datasheet.
 
+## Drawn ring
+
+`layout/ring.tcl` draws the ring core with Magic (`make build/layout/ring.gds`, written under `build/`). The four stages sit in one row, all in one orientation, with the pmos starving devices under the VDD rail, the nmos starving devices over the VSS rail and the input and cross-coupled pairs between them. Each stage half is one column. The gate tracks vcp, PB2 to PB0 and vcn, NB2 to NB0 run in Metal3 along all four stages, between the starving devices and the pairs, and the band switches with their inverters sit at the left end. The eight phases run in Metal5 over the whole row as side-by-side pairs (P0 N0, P1 N1, P2 N2, P3 N3), with a grounded line outside each outer phase, so every phase carries the same wire whichever stage drives it. At the right end every phase gets dummy gates, so that each carries one d2s input (nmos 0.5 um, pmos 1 um) and one obuf-like input (five fingers, nmos 2.5 um, pmos 5 um), real or dummy. The rails are Metal1 to Metal4 over a row of substrate or well taps.
+
+The ring's own configuration (`signoff/ring.toml`) checks it with the kit's KLayout DRC deck, Magic and Netgen LVS and a capacitance-only extraction, and holds the extracted ring to row `ring_top` at every corner and both temperature ends. The planted fault `ring_band_gate_wrong_line` moves the gate stub of the two-unit pmos band segment to the PB2 track, which LVS must catch.
+
+![ring layout](doc/img/ring_layout.png)
+
+The plot is drawn from the GDS by `doc/layout.py` (`make doc/img/ring_layout.png`, KLayout with the kit's layer properties).
+
 ## Use
 
-The project needs the `signoff` command, ngspice, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog, Yosys with its built-in `read_slang`, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make netlists` | writes `build/netlist/NAME.spice` for the thirteen leaf cells from `xschem/` |
+| `make build/layout/ring.gds` | draws the ring core with `layout/ring.tcl` in Magic and stops on any Magic DRC error |
+| `make build/extracted/ring.spice` | the ring's extracted netlist, through `signoff extract` |
 | `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 20 minutes on one core) |
 | `make loop-modes` | the transistor loop at N = 8 and N = 10, typical corner, outside CI |
 | `make test` | the Python tests (`python3 -m pytest -q tests`), which also compile the models in Icarus |
 | `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, written to `doc/crossings.rst` |
-| `make plots` | the tuning curves (`doc/tuning.sp`) and the lock transient (`make loop-run`), written to `doc/img/` by `doc/plots.py` |
+| `make plots` | the tuning curves (`doc/tuning.sp`, extracted ring) and the lock transient (`make loop-run`), written to `doc/img/` by `doc/plots.py`, and the ring's layout plot by `doc/layout.py` (needs the `klayout` Python module, as in `$PYTHON_EXE`) |
 
-`make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists and the ring's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Repository
 
@@ -89,7 +101,8 @@ The project needs the `signoff` command, ngspice, xschem, Icarus Verilog, Yosys 
 |---|---|
 | `xschem/` | leaf cells: bias, pfd, cpi, cpp, lpf, vctl, ring (with `ring_stage`), d2s, div2, cnt, cmpl, cmph, obuf |
 | `spice/rajtik_pll.spice` | top level, joining the leaves |
-| `spice/wl_NAME.spice` | estimated wire load of each leaf, dropped once that leaf is drawn |
+| `spice/wl_NAME.spice` | estimated wire load of each leaf that is not drawn (the ring has none) |
+| `layout/ring.tcl` | the Magic script that draws the ring core |
 | `rtl/` | the calibration logic, one module a file (`rtl/README.rst`) |
 | `model/` | real-number models of the leaves, `rajtik_pll.sv` joining them, `fit.py` and the committed typical parameters `rajtik_params.svh` that it generates |
 | `benches/` | one ngspice deck per block, `ring_loads.spice` (the ring's real next stages), the command benches `loop.py`, `model.py` and `logic.py` with their testbenches, and the crossing corners |
