@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Slow corner at N = 12: band 7 at the middle of the window runs at 552 MHz, so a search at vmid sets BAND_FAIL although the loop could lock near the top of the window.
      - high
      - Bands are sized at the comparator lines (band 0 at vtl at most 400 MHz, band 7 at vth at least 600 MHz) with a base of 6 units. A search that ends at code 0 or 7 counts again with vint preset to vtl or vth.
-     - osc bench rows ``osc_band0_vtl`` and ``osc_band7_vth`` at both temperature ends. The model bench's cold starts at every corner and N with no BAND_FAIL, and the logic bench's cases with band 7 at vth at 590 MHz at N = 12 and band 0 at vtl at 410 MHz at N = 8, each of which must raise BAND_FAIL (row ``logic_bench``).
+     - osc bench rows ``osc_band0_vtl`` and ``osc_band7_vth`` at both temperature ends, on the extracted ring. The model bench's cold starts at every corner and N with no BAND_FAIL, and the logic bench's cases with band 7 at vth at 590 MHz at N = 12 and band 0 at vtl at 410 MHz at N = 8, each of which must raise BAND_FAIL (row ``logic_bench``).
    * - DR-2
      - N = 8 with the search at the fast temperature end: a 12% slowdown takes vint to 5% of the window from its edge.
      - high
@@ -100,8 +100,8 @@ The plan of the sequencer, the band search, the trim and the model (now ``doc/ca
    * - C-4
      - The proportional step at code 6 spreads 2.28 to 1 over corners and band placement against a trim range of 2 to 1, so TRIM_FAIL rises at ff with N = 8.
      - medium
-     - Only partly fixed. The rebuilt converter narrows the spread from the gain, but band 0 at vmid still runs 1.23 times the 400 MHz target at fast, so TRIM_FAIL rises there at N = 8 and the end code is used. The bands are centred again once the ring is drawn.
-     - model bench at fast with N = 8, where the bandwidth after the end code is 2.33 to 2.38 MHz (row ``bandwidth``). The TRIM_FAIL itself stands in ``signoff/pending`` (trim_range).
+     - The rebuilt converter narrows the spread from the gain, and the drawn ring centres the bands. On the extracted ring, which runs at about 0.7 of the schematic with estimated wire loads, 400 MHz lies in band 0 to 2 near vmid at every corner and no mode reaches an end code.
+     - model bench at every corner, N and temperature (rows ``bandwidth`` and ``peaking``): in the clean-clone run of commit 2aa185a and a slow-corner run outside CI, no TRIM_FAIL, with codes 1 to 6 at N = 8.
    * - C-5
      - The end-band recount accepted any target between band 0 at vtl and at vmid, outside the ramp budget. With band 0 at vtl at 400 MHz the reserve after 5.6% of drift is 4.2%.
      - medium
@@ -173,8 +173,8 @@ Repairs after the first closed loop
    * - L-6
      - At typ 400 MHz sits in band 0 below vmid and bands 5 to 7 serve no mode, so the ramp reserve at N = 8 was not shown.
      - medium
-     - No change to the bands yet. The model bench ramps N = 8 at every corner both with the target at the search's boundary and unscaled.
-     - model bench row ``ramp_reserve``: the unscaled N = 8 ramps leave 28.9% at typ and 20.1% at fast, against 10%.
+     - No change to the bands. The drawn ring runs at about 0.7 of the schematic with estimated wire loads, which centres the plan: on the extracted ring the loop bench at N = 12 takes band 5 at typ, 7 at slow and 4 at fast, with vint preset to 0.52, 0.51 and 0.49 of VDD, and the model's cold starts at N = 8 take bands 1 and 2 at typ. The model bench ramps every mode at every corner both with the target at the search's boundary and unscaled.
+     - loop bench (band and preset in its log) and model bench row ``ramp_reserve`` on the extracted ring: 31.3% at typ and 36.7% at fast in the clean-clone run of commit 2aa185a, 25.0% at slow in a run outside CI, against 10%.
    * - L-7
      - Found by the first crossings run: the detector's static offset (row ``pfd_offset``, ±25 ps) reached 84.6 ps with ff devices at 125 °C, and 55.4, 46.6 and 30.5 ps at the hot crossings, though it held at the sign-off corners' own temperatures.
      - medium

@@ -41,7 +41,7 @@ def tuning(log_path, out_path, vdd):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vint (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning curves, typical corner, schematic", fontsize=9)
+    axes.set_title("Tuning curves, typical corner, extracted ring", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -68,7 +68,7 @@ def lock_transient(data_path, out_path, vdd):
     bottom.set_ylabel("V")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    top.set_title("Lock from a 1 ns step, 600 MHz, typical, schematic", fontsize=9)
+    top.set_title("Lock from a 1 ns step, 600 MHz, typical, extracted ring", fontsize=9)
     figure.tight_layout()
     figure.savefig(out_path)
 

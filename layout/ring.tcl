@@ -352,7 +352,7 @@ foreach name {P0 P1 P2 P3 N0 N1 N2 N3} {
 }
 
 select top cell
-puts "ring: [box width] x [box height] internal units"
+puts "ring: [box width] x [box height] um"
 drc check
 drc catchup
 puts "magic drc: [drc list count total]"

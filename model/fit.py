@@ -436,8 +436,9 @@ def ring_schedule():
 
 def expected_frequency(band, fraction, offset):
     """A low guess of the frequency, so that the window holds enough periods. It sits about 8%
-    under the extracted ring at slow and -40 C."""
-    return 150e6 * (6 + band) / 6 * (max(fraction, 0.1) + 0.1 + 2 * max(min(offset, 0.1), -0.1)) / 0.4
+    under the extracted ring at slow and -40 C, and above 0.7 of VDD it stays flat because the
+    converter saturates there."""
+    return 150e6 * (6 + band) / 6 * (min(max(fraction, 0.1), 0.7) + 0.1 + 2 * max(min(offset, 0.1), -0.1)) / 0.4
 
 
 def ring_timing(point):
