@@ -46,12 +46,12 @@ doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists build/extracted/ring.spi
 	cd build/tuning && ngspice -b ../../doc/tuning.sp > tuning.log 2>&1
 	python3 doc/plots.py tuning build/tuning/tuning.log $@
 
-loop-run: netlists
+loop-run: netlists build/extracted/ring.spice
 	python3 benches/loop.py --folder build/loop
 
 # the transistor loop at N = 8 and N = 10, typical corner, both at once
 .PHONY: loop-modes
-loop-modes: netlists
+loop-modes: netlists build/extracted/ring.spice
 	@mkdir -p build/loop-n8 build/loop-n10
 	@python3 benches/loop.py --divide 8 --folder build/loop-n8 > build/loop-n8/loop.log 2>&1 & eight=$$!; \
 	python3 benches/loop.py --divide 10 --folder build/loop-n10 > build/loop-n10/loop.log 2>&1 & ten=$$!; \

@@ -23,6 +23,7 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 BLOCKS = ["bias", "pfd", "cpi", "cpp", "lpf", "vctl", "ring", "d2s", "div2",
           "cnt", "cmpl", "cmph", "obuf"]
+DRAWN = ["ring"]
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
@@ -57,7 +58,8 @@ rtiewhi WHI VSS 1meg
 
 
 class Corner:
-    """The corner signoff gives, or the typical one with build/netlist when run by hand."""
+    """The corner signoff gives, or the typical one with build/netlist and the drawn ring's
+    extraction when run by hand."""
 
     def __init__(self, args):
         self.header_file = os.environ.get("SIGNOFF_HEADER")
@@ -93,9 +95,14 @@ class Corner:
             for block in BLOCKS:
                 if block in aid:
                     continue
-                path = ROOT / "build/netlist" / f"{block}.spice"
-                if not path.exists():
-                    raise SystemExit(f"loop: {path} is missing; run make netlists")
+                if block in DRAWN:
+                    path = ROOT / "build/extracted" / f"{block}.spice"
+                    if not path.exists():
+                        raise SystemExit(f"loop: {path} is missing; run make {path.relative_to(ROOT)}")
+                else:
+                    path = ROOT / "build/netlist" / f"{block}.spice"
+                    if not path.exists():
+                        raise SystemExit(f"loop: {path} is missing; run make netlists")
                 parts.append(path.read_text())
             text = "\n".join(parts)
         return text

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan's own figures summed to 225 CPU-minutes and a 25-minute transistor loop.
      - medium
      - The transistor loop runs 1.5 us from a 1 ns phase error and starts from the preset search.
-     - The bench times of the clean-clone CI run named in the README (commit a1321e5, 44 minutes on 8 cores in all, and commit c5c96f2, 46 minutes): the loop bench 17.0 to 21.2 minutes a corner with the model comparison, the model bench 11.6 to 11.9 minutes in the first run and 9.7 to 9.9 in the second (in ``signoff/pending`` as model_bench_time), the logic bench about 30 seconds.
+     - The bench times of the clean-clone CI run named in the README (commit 41df735, on the extracted ring, with two transistor loop runs beside it for part of the time): the loop bench 31.1 to 37.1 minutes a corner with the model comparison and the model bench 21.8 to 22.8, over their budgets of 25 and 10, both in ``signoff/pending`` (ci_time, model_bench_time). Before the ring was drawn the loop bench took 17.0 to 21.2 minutes and the model bench 9.7 to 11.9. The logic bench takes about 30 seconds.
    * - R-1
      - Every stage can settle at P = N with the stages at 1, 0, 1, 0, because four inversions are even. Only the cross-coupled pair breaks it, and its pull falls behind the starved current in the high bands.
      - high
@@ -126,7 +126,7 @@ The plan of the sequencer, the band search, the trim and the model (now ``doc/ca
      - Fits at three temperatures with one run a block and a temperature cost 11 CPU-minutes a corner, outside the model bench's budget.
      - medium
      - Each block's three temperatures run in one ngspice process.
-     - the fit's time in the model bench's log. The model bench took 11.6 to 11.9 minutes a corner in one CI run and 9.7 to 9.9 in another of the same code, against 10, which stands in ``signoff/pending`` (model_bench_time, note model-bench-time).
+     - the fit's time in the model bench's log. On the extracted ring the fit took 16 to 17 minutes a corner and the model bench 21.8 to 22.8 in the CI run of commit 41df735 (9.7 to 11.9 before the ring was drawn), against 10, which stands in ``signoff/pending`` (model_bench_time, notes model-bench-time and model-fit-ring-window).
    * - C-10
      - The forced ±70 mV step is a chord of the proportional pair's curve, 5 to 16% below its slope, so fc ends that much high after trim.
      - low

@@ -59,3 +59,11 @@ machine is less busy, and the row stays listed. The row stays in
 left to try is a ring model that does less per step (fewer real variables and
 calls) and a shorter ring fit; the fit's CPU time could also be spread over
 more than one process, which would meet the minutes but not the CPU time.
+
+With the drawn ring the bench grew again. The extracted ring has each finger
+as its own device and runs at about 0.7 of the schematic, so the ring fit
+both steps slower and needs longer windows (note model-fit-ring-window). In
+the clean-clone run of commit 41df735 the fit took 16 to 17 minutes a corner
+and the whole bench 21.8 to 22.8, with two transistor loop runs beside the CI
+run for part of the time. The next attempt is the shorter ring fit named
+above, with fewer points at the outer temperatures.

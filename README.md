@@ -27,49 +27,51 @@ The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brin
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/rajtik.toml` in a clean-clone `.ci/run` of commit a1321e5 on 8 cores (a second clean-clone run on commit c5c96f2, which changed only documents, gave every figure the same), except the two rows marked `make loop-modes`. The Source column says what was simulated: *schematic* is the transistor circuit of the xschem schematics with estimated wire loads (no block is drawn yet), with nothing behavioural in it; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same schematics; *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
+Every figure below comes from one `signoff run signoff/rajtik.toml` in the clean-clone `.ci/run` of commit 41df735 on 8 cores, except the two rows marked `make loop-modes`. The Source column says what was simulated: *extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, with nothing behavioural in it; *schematic* is a bench without the ring; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists (extracted ring included); *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
 
 | Row | Limit | typ | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| lowest band at the window's bottom (MHz) | ≤ 400 | 304.0 | 282.8 | 323.8 | schematic | osc |
-| highest band at the window's top (MHz) | ≥ 600 | 1264.9 | 1048.5 | 1490.9 | schematic | osc |
-| least overlap of adjacent bands (%) | ≥ 5 | 70.2 | 63.2 | 77.8 | schematic | osc |
-| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 336.3 / 1202.7 | 311.0 / 1000.0 | 359.7 / 1414.3 | schematic | osc |
-| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers counted at 1.25 times it | 1592 | 1287 | 1934 | schematic | osc, divover (every pulse counted at each temperature end) |
-| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.4 | 5.4 | 2.2 | schematic | drift |
+| lowest band at the window's bottom (MHz) | ≤ 400 | 216.0 | 192.5 | 236.1 | extracted | osc |
+| highest band at the window's top (MHz) | ≥ 600 | 880.6 | 712.7 | 1068 | extracted | osc |
+| least overlap of adjacent bands (%) | ≥ 5 | 69.5 | 63.0 | 76.8 | extracted | osc |
+| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 238.5 / 837.0 | 211.5 / 679.0 | 262.2 / 1012 | extracted | osc |
+| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers counted at 1.25 times it | 1112 | 878 | 1384 | extracted | osc, divover (every pulse counted at each temperature end) |
+| Kvi, Kvp at vmid in the band nearest 600 MHz (MHz/V) | 700 to 1000, 1200 to 2400 | 795, 1599 | 738, 1443 | 848, 1730 | extracted | osc |
+| ring power near 600 MHz (mW) | ≤ 2.6 | 1.61 | 1.36 | 2.01 | extracted | osc |
+| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.8 | 5.8 | 2.4 | extracted | drift |
 | Kvp/Kvi of the converter, -40, 27 and 125 °C | 1.8 to 2.2 | 1.96 to 2.04 | 1.96 to 2.05 | 1.96 to 2.04 | schematic | vctl |
-| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.7 to 49.5 | 48.8 to 49.7 | 48.5 to 49.5 | schematic | obuf, driven by ring and vctl |
+| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.9 to 49.8 | 49.1 to 50.0 | 48.8 to 49.6 | extracted | obuf, driven by ring and vctl |
 | comparator offset, 3 sigma of 20 mismatch samples (mV) | within ±10 | cmpl 6.1, cmph 8.1 | | | schematic | cmpoff (typical corner only) |
-| largest phase error, last ten REF cycles (ps) | ≤ 100 | 39.4 | 14.2 | 52.3 | schematic | loop, N = 12 |
-| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | 3.2 | 1.2 | -2.3 | schematic | loop, N = 12 |
-| reference spur at 600 MHz (dBc) | ≤ -32 | -52.9 | -66.8 | -47.3 | schematic | loop, N = 12 |
-| power at 600 MHz, buffer included (mW) | ≤ 14 at typ | 2.44 | 2.01 | 3.00 | schematic | loop, N = 12 |
-| loop at N = 8: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 15.1, -36.6, -50.5, 1.87 | | | schematic | `make loop-modes` |
-| loop at N = 10: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 16.2, 7.2, -53.6, 2.16 | | | schematic | `make loop-modes` |
-| model against transistors, 1 ns phase step (% of the step) | ≤ 20 | 8.2 | 8.2 | 11.2 | model and schematic | loop |
-| closed-loop bandwidth after trim, every mode and temperature (MHz) | 1.75 to 3.25 | 1.99 to 2.26 | 2.20 to 2.41 | 1.97 to 2.39 | model | model |
-| jitter-transfer peaking after trim, every mode and temperature (dB) | ≤ 1.5 | 0.84 to 1.05 | 0.68 to 0.90 | 0.93 to 1.23 | model | model |
-| vint's least distance from a window edge, ramps -40 to 125 °C and back (%) | ≥ 10 | 28.9 | 25.7 | 20.1 | model | model |
+| largest phase error, last ten REF cycles (ps) | ≤ 100 | 43.8 | 20.9 | 50.3 | extracted | loop, N = 12 |
+| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | -5.8 | 18.1 | 21.5 | extracted | loop, N = 12 |
+| reference spur at 600 MHz (dBc) | ≤ -32 | -58.6 | -63.0 | -48.8 | extracted | loop, N = 12 |
+| power at 600 MHz, buffer included (mW) | ≤ 14 at typ | 2.89 | 2.39 | 3.47 | extracted | loop, N = 12 |
+| loop at N = 8: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 49.9, -8.1, -53.6, 2.24 | | | extracted | `make loop-modes` |
+| loop at N = 10: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 55.6, 58.5, -50.1, 2.56 | | | extracted | `make loop-modes` |
+| model against transistors, 1 ns phase step (% of the step) | ≤ 20 | 5.4 | 8.3 | 6.8 | model and extracted | loop |
+| closed-loop bandwidth after trim, every mode and temperature (MHz) | 1.75 to 3.25 | 2.06 to 2.22 | 2.15 to 2.34 | 2.02 to 2.24 | model | model |
+| jitter-transfer peaking after trim, every mode and temperature (dB) | ≤ 1.5 | 0.85 to 1.04 | 0.67 to 0.92 | 0.98 to 1.20 | model | model |
+| vint's least distance from a window edge, ramps -40 to 125 °C and back (%) | ≥ 10 | 31.3 | 25.0 | 36.7 | model | model |
 | losses of lock and band changes during the ramps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model | model |
-| cold start to lock with search and trim (µs) | ≤ 25 (stretch) | 23.7 | 24.4 | 24.4 | model | model |
+| cold start to lock with search and trim (µs) | ≤ 25 (stretch) | 21.9 | 24.4 | 21.9 | model | model |
 | starts with vint at VDD that never lock; failed model checks | 0; 0 | 0; 0 | 0; 0 | 0; 0 | model | model |
 | failed checks of the logic bench; outputs unknown after reset | 0; 0 | 0; 0 | | | logic | logic (no corner) |
 
-At N = 12 the loop bench chose band 2 with vint preset to 0.585 V at typ, band 3 at 0.543 V at slow and band 1 at 0.640 V at fast; at typ it chose band 0 at 0.508 V for N = 8 and band 1 at 0.552 V for N = 10. The two `make loop-modes` runs used the deck and models of the same commit, run outside CI (14.9 and 16.2 minutes, both at once); their spur is the largest sideband at 6.25 MHz, with the comparators clocked at REF/8. The spur is read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run; at fast the loop is still settling in that window, so that figure reads a few dB high (note loop-settle-length). The model rows at each corner take every mode (N = 8, 10, 12) and temperature after trim, and the ramps from each end after a search at that end with the target at the search's decision boundary; the cold start is the longest over modes and temperatures. At fast with N = 8 the trim takes code 0 and raises TRIM_FAIL, because band 0 runs 1.23 times the target at vmid and the proportional step spans more than the trim's 2 to 1; the loop still locks with bandwidth and peaking inside their limits, and the case stands in `signoff/pending` (trim_range). The comparator offsets pass at 20 mismatch samples; a 60-sample run of cmph gave 10.05 mV, so its margin is thin.
+The bands were not changed for the drawn ring. The extracted ring runs at about 0.7 of the schematic with estimated wire loads, and that centres the plan: at N = 12 the loop bench chose band 5 with vint preset to 0.622 V at typ, band 7 at 0.577 V at slow and band 4 at 0.619 V at fast, all within 0.03 of VDD of vmid, and at typ it chose band 1 at 0.649 V for N = 8 and band 3 at 0.632 V for N = 10. The trim took codes 1 to 6 at N = 8 and never reached an end code. The two `make loop-modes` runs used the deck, the extracted ring and the models of commit 41df735, run outside CI beside the CI run (28.1 and 31.5 minutes, both at once); their spur is the largest sideband, at 50 MHz for N = 8 and 6.25 MHz for N = 10. The spur is read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run; at fast the loop is still settling in that window, so that figure reads a few dB high (note loop-settle-length). The model rows at each corner take every mode (N = 8, 10, 12) and temperature after trim, and the ramps from each end after a search at that end with the target at the search's decision boundary; the cold start is the longest over modes and temperatures. The comparator offsets pass at 20 mismatch samples; an earlier 60-sample run of cmph gave 10.05 mV, so its margin is thin.
 
-The two CI runs took 44 and 46 minutes on 8 cores, sign-off of both configurations and the three planted faults included. The loop bench took 19.4, 18.1 and 21.2 minutes at typ, slow and fast in the first and 19.1, 17.0 and 21.1 in the second (closed-loop run 13 to 16 minutes, the model comparison about 3 minutes), against its budget of 25. The model bench took 11.6 to 11.9 minutes a corner in the first run (fit 6.3 to 6.5 minutes, Icarus 5.1 to 5.4) and 9.7 to 9.9 in the second (fit 5.1 to 5.3, Icarus 4.5 to 4.6), against its budget of 10; since it meets 10 only on a less busy machine, it stands in `signoff/pending` (model_bench_time, note model-bench-time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
+The CI run took 84 minutes on 8 cores, sign-off of both configurations and the four planted faults included (the faults' runs 34 minutes), with the two `make loop-modes` runs beside it for its first 30 minutes. It ended with SIGNOFF OPEN for `rajtik` (86 of 92 items, every failure in `signoff/pending`) and SIGNOFF PASS for `ring`, and each planted fault was caught: the lpf fault raised the peaking to 5.4 to 8.3 dB, and the ring's layout fault failed LVS. The loop bench took 35.1, 31.1 and 37.1 minutes at typ, slow and fast (closed-loop run 21 to 25 minutes), against its budget of 25, and the model bench 22.3, 21.8 and 22.8 (fit 16 to 17 minutes), against its budget of 10. Both grew with the extracted ring, whose fingers are separate devices, and both stand in `signoff/pending` (model_bench_time, ci_time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
 
 ![tuning curves](doc/img/tuning.png)
 
-The tuning curves are from `doc/tuning.sp` at the typical corner (`make plots`, schematic). The lock transient below is from the typical loop run of the CI run named above (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, schematic): the 1 ns REF step at 0 and the phase error at every REF edge after it.
+The tuning curves are from `doc/tuning.sp` at the typical corner on the extracted ring of commit 2aa185a, whose layout commit 41df735 keeps (`make plots`). The lock transient below is from the typical loop run of the CI run named above (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, extracted ring): the 1 ns REF step at 0 and the phase error at every REF edge after it.
 
 ![lock transient](doc/img/lock.png)
 
-Not built yet, so without a figure and in `signoff/pending`: the noise budget (random jitter and the oscillator's figure of merit), the frequency monitor, the OpenROAD flow of the logic, the drawn ring and its layout fault, and the datasheet.
+Not built yet, so without a figure and in `signoff/pending`: the noise budget (random jitter and the oscillator's figure of merit), the frequency monitor, the OpenROAD flow of the logic, and the datasheet.
 
 ## Drawn ring
 
-`layout/ring.tcl` draws the ring core with Magic (`make build/layout/ring.gds`, written under `build/`). The four stages sit in one row, all in one orientation, with the pmos starving devices under the VDD rail, the nmos starving devices over the VSS rail and the input and cross-coupled pairs between them. Each stage half is one column. The gate tracks vcp, PB2 to PB0 and vcn, NB2 to NB0 run in Metal3 along all four stages, between the starving devices and the pairs, and the band switches with their inverters sit at the left end. The eight phases run in Metal5 over the whole row as side-by-side pairs (P0 N0, P1 N1, P2 N2, P3 N3), with a grounded line outside each outer phase, so every phase carries the same wire whichever stage drives it. At the right end every phase gets dummy gates, so that each carries one d2s input (nmos 0.5 um, pmos 1 um) and one obuf-like input (five fingers, nmos 2.5 um, pmos 5 um), real or dummy. The rails are Metal1 to Metal4 over a row of substrate or well taps.
+`layout/ring.tcl` draws the ring core with Magic (`make build/layout/ring.gds`, written under `build/`). The four stages sit in one row, all in one orientation, with the pmos starving devices under the VDD rail, the nmos starving devices over the VSS rail and the input and cross-coupled pairs between them. Each stage half is one column. The gate tracks vcp, PB2 to PB0 and vcn, NB2 to NB0 run in Metal3 along all four stages, between the starving devices and the pairs, and the band switches with their inverters sit at the left end. The eight phases run in Metal5 over the whole row as side-by-side pairs (P0 N0, P1 N1, P2 N2, P3 N3), with a grounded line outside each outer phase, so every phase carries the same wire whichever stage drives it. At the right end every phase gets dummy gates, so that each carries one d2s input (nmos 0.5 um, pmos 1 um) and one obuf-like input (five fingers, nmos 2.5 um, pmos 5 um), real or dummy. The rails are Metal1 to Metal4 over a row of substrate or well taps. The ring is 115.4 by 27.0 µm (3115 µm²), and its extraction holds 756 fF of wiring capacitance (figures `ring.area_um2` and `ring.wiring_fF` of `signoff run signoff/ring.toml` in the CI run named under Results).
 
 The ring's own configuration (`signoff/ring.toml`) checks it with the kit's KLayout DRC deck, Magic and Netgen LVS and a capacitance-only extraction, and holds the extracted ring to row `ring_top` at every corner and both temperature ends. The planted fault `ring_band_gate_wrong_line` moves the gate stub of the two-unit pmos band segment to the PB2 track, which LVS must catch.
 
@@ -86,7 +88,7 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 | `make netlists` | writes `build/netlist/NAME.spice` for the thirteen leaf cells from `xschem/` |
 | `make build/layout/ring.gds` | draws the ring core with `layout/ring.tcl` in Magic and stops on any Magic DRC error |
 | `make build/extracted/ring.spice` | the ring's extracted netlist, through `signoff extract` |
-| `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 20 minutes on one core) |
+| `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 30 minutes on one core with the extracted ring) |
 | `make loop-modes` | the transistor loop at N = 8 and N = 10, typical corner, outside CI |
 | `make test` | the Python tests (`python3 -m pytest -q tests`), which also compile the models in Icarus |
 | `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
@@ -114,7 +116,7 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 
 ## Loop bench
 
-`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at the target. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 0.96 µs, with the comparators clocked at REF/8. The method is trap with 50 steps an oscillator cycle. The phase and frequency errors are taken from the last ten reference cycles, and the spur from the last three periods of REF/8 (480 ns). At the fast corner the loop is still settling in that window, so the spur there reads a few dB high (note loop-settle-length). The phase error at every REF edge is written to `phase_error.dat`. The bench then fits the model at the corner's temperature, starts it from the same band, vint, vprop, TRIM and FB phase with its tuning table anchored to the measured open-loop frequency, applies the same step, and prints the largest difference of the two phase-error sequences as a share of the step. `--divide 8` or `--divide 10` runs the other modes.
+`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at the target. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 0.96 µs, with the comparators clocked at REF/8. The method is trap with 50 steps an oscillator cycle. The phase and frequency errors are taken from the last ten reference cycles, and the spur from the last three periods of REF/8 (480 ns). At the fast corner the loop is still settling in that window, so the spur there reads a few dB high (note loop-settle-length). The phase error at every REF edge is written to `phase_error.dat`. The bench then fits the model at the corner's temperature, starts it from the same band, vint, vprop, TRIM and FB phase with its tuning table anchored to the measured open-loop frequency, applies the same step, and prints the largest difference of the two phase-error sequences as a share of the step. `--divide 8` or `--divide 10` runs the other modes. Run by hand (`make loop-run`, `make loop-modes`), it takes the typical corner, the schematics from `build/netlist/` and the drawn ring's extraction from `build/extracted/`.
 
 ## Model bench
 
