@@ -198,7 +198,7 @@ The drawn ring (``layout/ring.tcl``), its schematic with the phase loads and the
    * - D-1
      - P0 and N3 ran on the outer Metal5 lines with a neighbour on one side only, so they carried 50 to 52 fF of wire against 58 to 60 fF on the inner lines (the differential partner counted twice). The obuf-like dummy (nmos 1 um, pmos 2 um) drew 4.2 fF per edge against 9.5 fF and 16 fC through the bias resistor of the real obuf input. In the extracted ring the P0/N0 crossings sat 58.2 per mille of the period from their ideal place against 55.1 for P2/N2.
      - low
-     - A grounded Metal5 line runs beside P0 and beside N3, and the obuf-like dummy is five fingers (nmos 2.5 um, pmos 5 um). The extracted wire on the eight phases is now 61.4 to 63.9 fF, the partner counted twice.
+     - A grounded Metal5 line runs beside P0 and beside N3, and the obuf-like dummy is five fingers (nmos 2.5 um, pmos 5 um). The extracted wire on the eight phases is now 61.4 to 63.9 fF, the partner counted twice (the extraction of commit 41df735, summed from its netlist).
      - LVS of the ring (the dummies are in the schematic), the ring's row ``ring_top`` and the obuf bench's duty cycle with mismatch on the extracted ring (row ``duty_cycle``). The phase spacing itself has no row.
    * - D-2
      - The rails were 1.2 um of Metal1 and Metal2 fed from the left end, about 0.041 Ω/um. At the fast corner, 125 °C and 600 MHz, stage 3 saw 3.8 mV less on each rail, which lowered the ring by 2.1% at fixed vint. The capacitance-only extraction does not show it. Each half's supply path had one via3 cut at each end of its strap, 0.39 mA at the highest frequency against 0.4 mA a cut.

@@ -210,37 +210,27 @@ proc bit {bx b} {
     hline metal3 [expr {[gate $x0 0.13 1] - 0.15}] [expr {$BAND + 0.15}] 4.2
     via via3 $BAND 4.2
 
-    # nmos halves of the transmission gates, 2/0.13
+    # both halves of the transmission gates, 2/0.13, nmos gated by band, pmos by its inverse
     set xt [expr {$bx + 0.45}]
     set xq [expr {$bx + 1.9}]
-    fingers n $xt $NI 2 0.13 1
-    fingers n $xq $NI 2 0.13 1
-    stub $xt 8.9 $VCN
-    stub [column $xt 0.13 1] 9.6 $NB
-    stub $xq 10.2 $VCP
-    rect metal2 [expr {[column $xq 0.13 1] - 0.1}] 8.15 [expr {[column $xq 0.13 1] + 0.1}] 9.0
-    stub [column $xq 0.13 1] 8.3 $PB
-    foreach x0 [list $xt $xq] {
-        gatebar $x0 $NI 2 0.13 top 0 0
-        gatestub $x0 $NI 2 0.13 top 0 11.3
+    set xpb [column $xq 0.13 1]
+    foreach {kind y0 side vcn nb vcp pb1 pb2 pb gy gnet} [list \
+            n $NI top 8.9 9.6 10.2 8.15 9.0 8.3 11.3 $BAND \
+            p $PI bot 14.6 15.2 15.8 15.9 16.75 16.5 13.3 $BANDB] {
+        fingers $kind $xt $y0 2 0.13 1
+        fingers $kind $xq $y0 2 0.13 1
+        stub $xt $vcn $VCN
+        stub [column $xt 0.13 1] $nb $NB
+        stub $xq $vcp $VCP
+        rect metal2 [expr {$xpb - 0.1}] $pb1 [expr {$xpb + 0.1}] $pb2
+        stub $xpb $pb $PB
+        foreach x0 [list $xt $xq] {
+            gatebar $x0 $y0 2 0.13 $side 0 0
+            gatestub $x0 $y0 2 0.13 $side 0 $gy
+        }
+        hline metal3 [expr {[gate $xt 0.13 0] - 0.15}] [expr {$gnet + 0.15}] $gy
+        via via3 $gnet $gy
     }
-    hline metal3 [expr {[gate $xt 0.13 0] - 0.15}] [expr {$BAND + 0.15}] 11.3
-    via via3 $BAND 11.3
-
-    # pmos halves of the transmission gates, 2/0.13
-    fingers p $xt $PI 2 0.13 1
-    fingers p $xq $PI 2 0.13 1
-    stub $xt 14.6 $VCN
-    stub [column $xt 0.13 1] 15.2 $NB
-    stub $xq 15.8 $VCP
-    rect metal2 [expr {[column $xq 0.13 1] - 0.1}] 15.9 [expr {[column $xq 0.13 1] + 0.1}] 16.75
-    stub [column $xq 0.13 1] 16.5 $PB
-    foreach x0 [list $xt $xq] {
-        gatebar $x0 $PI 2 0.13 bot 0 0
-        gatestub $x0 $PI 2 0.13 bot 0 13.3
-    }
-    hline metal3 [expr {[gate $xt 0.13 0] - 0.15}] [expr {$BANDB + 0.15}] 13.3
-    via via3 $BANDB 13.3
 
     # pb pull-off and inverter pmos, 1/0.13, sharing vdd
     set x0 [expr {$bx + 0.45}]
