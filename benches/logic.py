@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Synthesis, reset test and self-checking testbench of rajtik_logic on the typical model."""
+"""Synthesis, reset test and self-checking testbench of rajtik_logic on the typical model, with the
+temperature ramp on each corner's model."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -10,7 +12,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rajtik.logic_run import RunError, failed_checks, figures, latch_count, reached_end, run, tool  # noqa: E402
+from rajtik.logic_run import (RunError, detect_cycles, failed_checks, figures, latch_count, reached_end,  # noqa: E402
+                              run, tool)
 
 TOP = "rajtik_logic"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -18,6 +21,9 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = ROOT / "model"
 RESET_BENCH = ROOT / "benches/logic_reset_tb.sv"
 LOOP_BENCH = ROOT / "benches/logic_tb.sv"
+
+# the ramp runs once on each corner's fitted parameters, in a different mode at each
+RAMPS = (("typ", None, 12), ("slow", MODEL / "corners/slow", 10), ("fast", MODEL / "corners/fast", 8))
 
 RESET_END = "reset test end"
 LOOP_END = "logic bench end"
@@ -79,18 +85,30 @@ def model_sources():
     return sources
 
 
-def simulate(work, name, sources, options, end_line, timeout, plusargs=()):
+def compile_image(work, name, sources, options):
     image = work / f"{name}.vvp"
     code, text = run([tool("iverilog"), "-g2012", "-o", str(image), *options, *map(str, sources)],
                      work, f"{name}.compile.log", 120)
     if code != 0:
         raise RunError(f"{name}: compile failed\n{text}")
+    return image
+
+
+def simulate(work, name, sources, options, end_line, timeout, plusargs=()):
+    return execute(work, name, compile_image(work, name, sources, options), end_line, timeout, plusargs)
+
+
+def execute(work, name, image, end_line, timeout, plusargs=()):
     code, text = run([tool("vvp"), "-n", str(image), *plusargs], work, f"{name}.log", timeout)
     for line in failed_checks(text):
         print(f"{name}: {line}")
     if code != 0 or not reached_end(text, end_line):
         raise RunError(f"{name}: the testbench did not reach its end (exit {code}), see {work / name}.log")
     return text
+
+
+def loop_options(params):
+    return ["-I", str(params), "-I", str(MODEL), "-y", str(MODEL), "-Y", ".sv"]
 
 
 def main():
@@ -115,16 +133,37 @@ def main():
         params = pathlib.Path(args.params).resolve()
         if not (params / "rajtik_params.svh").is_file():
             raise RunError(f"{params / 'rajtik_params.svh'}: not found")
-        options = ["-I", str(params), "-I", str(MODEL), "-y", str(MODEL), "-Y", ".sv"]
-        plusargs = ["+selftest"] if args.selftest else []
-        text = simulate(work, "loop", [*RTL, *model_sources(), LOOP_BENCH], options, LOOP_END, 600, plusargs)
-        failures += figures(text, ["failures"])["failures"]
+        sources = [*RTL, *model_sources(), LOOP_BENCH]
+        loop_image = compile_image(work, "loop", sources, loop_options(params))
+        runs = {"loop": (loop_image, ["+selftest"] if args.selftest else [])}
+        for corner, corner_params, divide in RAMPS:
+            image = loop_image
+            if corner_params is not None:
+                if not (corner_params / "rajtik_params.svh").is_file():
+                    raise RunError(f"{corner_params / 'rajtik_params.svh'}: not found")
+                image = compile_image(work, f"ramp_{corner}", sources, loop_options(corner_params))
+            runs[f"ramp_{corner}"] = (image, [f"+ramp={divide}"])
+
+        # the four runs are independent, so they share the wall time
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            jobs = {name: pool.submit(execute, work, name, image, LOOP_END, 900, plusargs)
+                    for name, (image, plusargs) in runs.items()}
+            texts = {name: job.result() for name, job in jobs.items()}
+
+        false_flags = 0
+        for name, text in texts.items():
+            counts = figures(text, ["failures", "false_flags"])
+            failures += counts["failures"]
+            false_flags += counts["false_flags"]
+        detect = detect_cycles(texts["loop"])
     except RunError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"monitor_detect_cycles = {detect}")
+    print(f"monitor_false_flags = {false_flags}")
     return 0
 
 

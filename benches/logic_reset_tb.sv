@@ -165,6 +165,23 @@ module tb;
     fb_running = 1'b0;
     pulse_reset("oscillator stopped");
 
+    // reset while locked on the written codes, with the monitor counting
+    tap_running = 1'b1;
+    fb_running = 1'b1;
+    write_register(5'h09, 8'd4);
+    write_register(5'h0A, 8'd1);
+    write_register(5'h00, 8'h38);
+    write_register(5'h00, 8'h3B);
+    wait_state(4'd12, 1000);
+    repeat (300) @(posedge ref_clk);
+    reg_addr = 5'h07;
+    repeat (2) @(posedge ref_clk);
+    if (reg_rdata < 8'h7F || reg_rdata > 8'h81 || mon_flag !== 1'b0) begin
+      failures++;
+      $display("FAIL monitor count low byte 0x%02h and MON_FLAG %b at N = 12", reg_rdata, mon_flag);
+    end
+    pulse_reset("monitor running");
+
     $display("reset checks: %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -413,6 +413,7 @@ module tb;
   real    step_at_12;
   bit     must_fail;
   bit     may_fail;
+  integer ramp_n;
 
   task automatic normal_start(input integer n, input string what);
     real target;
@@ -524,10 +525,253 @@ module tb;
     with_trim_fail = status | {4'b0000, trim_fail, 3'b000};
   endfunction
 
+  // monitor windows as the logic sees them, one sample at each window end
+  localparam integer WINDOW = 256;
+  localparam integer DETECT_SPAN = 4 * WINDOW;
+
+  bit     flag_watch = 1'b0;
+  integer false_flags = 0;
+  integer watched_windows = 0;
+  integer lowest_count = 0;
+  integer highest_count = 0;
+  bit     last_window_far = 1'b0;
+
+  always @(posedge ref_clk)
+    if (calibration.monitor.window_end === 1'b1) begin
+      last_window_far = !calibration.monitor.near;
+      if (flag_watch) begin
+        if (watched_windows == 0 || calibration.monitor.window_total < lowest_count)
+          lowest_count = calibration.monitor.window_total;
+        if (watched_windows == 0 || calibration.monitor.window_total > highest_count)
+          highest_count = calibration.monitor.window_total;
+        watched_windows++;
+        if (!calibration.monitor.near) begin
+          false_flags++;
+          $display("FAIL monitor flagged a window of %0d counts on a locked loop (at %.3f us)",
+                   calibration.monitor.window_total, $realtime / 1.0e6);
+        end
+      end
+    end
+
+  task automatic start_watch;
+    watched_windows = 0;
+    flag_watch = 1'b1;
+  endtask
+
+  // the feedback counter adds or drops one count in N/200 of its cycles
+  integer miscount = 0;
+  integer miscount_sum = 0;
+  bit     miscount_armed = 1'b0;
+
+  // The loop cannot correct this error because it holds FB, not the oscillator, on REF. An
+  // added count stretches one FB cycle by two oscillator cycles and the loop makes them up, so
+  // the oscillator runs 1% fast (1% slow for a dropped count) for as long as the fault lasts,
+  // while FB still gives the logic one edge a REF cycle and the slip check stays quiet.
+  always @(negedge dut.Q2)
+    if (dut.xcnt.count == 0)
+      miscount_armed = 1'b1;
+    else if (miscount_armed && dut.xcnt.count == dut.xcnt.modulus - 2) begin
+      miscount_armed = 1'b0;
+      if (miscount != 0) begin
+        miscount_sum += dut.xcnt.modulus;
+        if (miscount_sum >= 100) begin
+          miscount_sum -= 100;
+          dut.xcnt.count = miscount > 0 ? dut.xcnt.modulus - 3 : dut.xcnt.modulus - 1;
+        end
+      end
+    end
+
+  task automatic next_cycle;
+    @(posedge ref_clk);
+    #1;
+  endtask
+
+  task automatic wait_window_start;
+    next_cycle;
+    while (calibration.monitor.timer !== 8'd255)
+      next_cycle;
+  endtask
+
+  task automatic read_monitor_count(output integer value);
+    logic [7:0] low;
+    logic [7:0] high;
+    read_register(MON_COUNT_LOW, low);
+    read_register(MON_COUNT_HIGH, high);
+    value = {high, low};
+  endtask
+
+  // Copies of the monitor on the same TAP count, started eight cycles apart, so that one onset
+  // falls at 32 phases of the window. Copy 0 runs in step with the monitor of the logic.
+  localparam integer COPIES = 32;
+
+  logic [COPIES-1:0] copy_run = '0;
+  logic              copy_clear = 1'b0;
+  logic [COPIES-1:0] copy_far;
+  logic [COPIES-1:0] copy_flag;
+  logic [15:0]       copy_count [COPIES];
+  logic [7:0]        copy_timer [COPIES];
+
+  for (genvar k = 0; k < COPIES; k++) begin : copies
+    rajtik_monitor #(.COUNT_WIDTH(10)) monitor (
+      .clk(ref_clk), .rst_n(calibration.ref_rst_n), .run(copy_run[k]), .mode(div),
+      .tap_count(calibration.tap_count), .clear(copy_clear), .far(copy_far[k]), .flag(copy_flag[k]),
+      .count(copy_count[k])
+    );
+    assign copy_timer[k] = monitor.timer;
+  end
+
+  task automatic start_copies;
+    copy_run = '0;
+    wait_window_start;
+    for (int k = 0; k < COPIES; k++) begin
+      copy_run[k] = 1'b1;
+      repeat (8) next_cycle;
+    end
+  endtask
+
+  task automatic clear_flags;
+    write_register(STATUS, 8'h22);
+    copy_clear = 1'b1;
+    next_cycle;
+    copy_clear = 1'b0;
+  endtask
+
+  // one onset of the error after a full window of every copy without a flag
+  task automatic monitor_onset(input integer n, input integer sign, input integer phase);
+    string what;
+    integer cycles;
+    integer value;
+    integer detect [COPIES];
+    integer detect_logic;
+    integer copy_phase [COPIES];
+    what = $sformatf("monitor detect: N = %0d, error %s1%%", n, sign > 0 ? "+" : "-");
+    clear_flags;
+    repeat (WINDOW) next_cycle;
+    while (calibration.monitor.timer !== 8'(WINDOW - 1 - phase))
+      next_cycle;
+    check(copy_flag == '0 && mon_flag === 1'b0 && lock === 1'b1,
+          $sformatf("%s: locked, every window within one count before the onset", what));
+
+    for (int k = 0; k < COPIES; k++) begin
+      detect[k] = -1;
+      copy_phase[k] = WINDOW - 1 - copy_timer[k];
+    end
+    detect_logic = -1;
+    miscount_sum = 100 - n / 2;
+    miscount = sign;
+    cycles = 0;
+    while ((detect_logic < 0 || copy_flag != '1) && cycles < DETECT_SPAN) begin
+      next_cycle;
+      cycles++;
+      for (int k = 0; k < COPIES; k++)
+        if (detect[k] < 0 && copy_flag[k] === 1'b1)
+          detect[k] = cycles;
+      if (detect_logic < 0 && mon_flag === 1'b1)
+        detect_logic = cycles;
+    end
+    miscount = 0;
+
+    for (int k = 0; k < COPIES; k++)
+      if (detect[k] >= 0)
+        $display("%s, phase %0d, flag after %0d cycles", what, copy_phase[k], detect[k]);
+      else
+        $display("%s, phase %0d, no flag within %0d cycles", what, copy_phase[k], DETECT_SPAN);
+    check(copy_flag === '1, $sformatf("%s: every copy flagged", what));
+    check(detect_logic >= 0 && detect_logic == detect[0],
+          $sformatf("%s: MON_FLAG after %0d cycles at phase %0d, its copy after %0d", what, detect_logic, phase,
+                    detect[0]));
+    read_monitor_count(value);
+    check(loss_of_lock === 1'b1, $sformatf("%s: LOSS_OF_LOCK follows MON_FLAG", what));
+    check(sign > 0 ? value >= 32 * n + 2 : value <= 32 * n - 2,
+          $sformatf("%s: MON_COUNT %0d against %0d", what, value, 32 * n));
+
+    // the loop settles again before the next onset
+    repeat (2 * WINDOW) next_cycle;
+  endtask
+
+  // a locked loop for four windows, then the error of either sign
+  task automatic monitor_cases(input integer n, input integer phase);
+    string what;
+    integer value;
+    what = $sformatf("monitor, N = %0d", n);
+    wait_window_start;
+    start_watch;
+    repeat (4 * WINDOW) next_cycle;
+    flag_watch = 1'b0;
+    read_monitor_count(value);
+    $display("%s: %0d windows locked, counts %0d to %0d, MON_COUNT %0d", what, watched_windows, lowest_count,
+             highest_count, value);
+    check(watched_windows == 4 && value >= 32 * n - 1 && value <= 32 * n + 1,
+          $sformatf("%s: MON_COUNT %0d within one of %0d", what, value, 32 * n));
+    check(mon_flag === 1'b0 && lock === 1'b1 && loss_of_lock === 1'b0,
+          $sformatf("%s: no flag on the locked loop", what));
+
+    start_copies;
+    monitor_onset(n, 1, phase);
+    monitor_onset(n, -1, phase + 16);
+    copy_run = '0;
+
+    // back to a clean lock, with both sticky bits cleared
+    clear_flags;
+    wait_state(S_LOCKED, 500, $sformatf("%s: lock again", what));
+    expect_register(STATUS, with_trim_fail(8'h01), $sformatf("%s: MON_FLAG and LOSS_OF_LOCK cleared", what));
+  endtask
+
+  // cold start at -40 C, then 165 C in 200 us each way in 2000 steps, as in the model bench
+  task automatic ramp_case(input integer n);
+    string what;
+    integer locked_at;
+    what = $sformatf("ramp, N = %0d", n);
+    env.temp_c = -40.0;
+    #1000;
+    rst_n = 1'b0;
+    #54000;
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    write_register(CTRL, ENABLE | START | mode_bits(n));
+    wait_end(3000, cycles);
+    check(lock === 1'b1, $sformatf("%s: LOCK at -40 C", what));
+    locked_at = band;
+    #2000000;
+
+    start_watch;
+    for (int step = 1; step <= 2000; step++) begin
+      #100000;
+      env.temp_c = -40.0 + 165.0 * step / 2000.0;
+    end
+    for (int step = 1; step <= 2000; step++) begin
+      #100000;
+      env.temp_c = 125.0 - 165.0 * step / 2000.0;
+    end
+    #5000000;
+    flag_watch = 1'b0;
+
+    $display("%s: band %0d, trim %0d, %0d windows, counts %0d to %0d", what, band, trim, watched_windows,
+             lowest_count, highest_count);
+    check(watched_windows >= 78, $sformatf("%s: %0d monitor windows", what, watched_windows));
+    check(lock === 1'b1 && loss_of_lock === 1'b0 && mon_flag === 1'b0 && band === locked_at,
+          $sformatf("%s: LOCK held, no LOSS_OF_LOCK or MON_FLAG, band kept", what));
+  endtask
+
+  task automatic finish_run;
+    check(dut.assert_failures == 0, $sformatf("the model's assertions failed %0d times", dut.assert_failures));
+    $display("checks: %0d", checks);
+    $display("false_flags = %0d", false_flags);
+    $display("failures = %0d", failures);
+    $display("logic bench end");
+    $finish;
+  endtask
+
   initial begin
     // deliberate failure, to show that failures counts
     if ($test$plusargs("selftest"))
       check(1'b0, "deliberate failure of the self-test");
+
+    // temperature ramp alone, run once for each corner's parameters
+    if ($value$plusargs("ramp=%d", ramp_n)) begin
+      ramp_case(ramp_n);
+      finish_run;
+    end
 
     // reset and register defaults, with a falling edge that the stopped TAP and FB domains can see
     #1000;
@@ -621,6 +865,7 @@ module tb;
 
     // N = 12 from cold, then a slip, the window edges and a frequency step
     normal_start(12, "N = 12");
+    monitor_cases(12, 0);
     locked_band = band;
     locked_trim = trim;
     step_at_12 = step_counts;
@@ -703,6 +948,7 @@ module tb;
         write_register(STATUS, 8'h80);
       end
     join
+    monitor_cases(10, 88);
 
     // reset while locked
     #3000;
@@ -736,6 +982,7 @@ module tb;
 
     // N = 8 from cold, and a start while locked runs the sequence again
     normal_start(8, "N = 8");
+    monitor_cases(8, 200);
     write_register(CTRL, ENABLE | START | mode_bits(8));
     check(calibration.state === S_BIAS && lock === 1'b0, "start while locked is taken");
     expect_register(STATUS, 8'h40, "start while locked: busy, no CFG_ERROR");
@@ -809,17 +1056,13 @@ module tb;
     synthetic = 1'b0;
     probing = 1'b0;
 
-    check(dut.assert_failures == 0, $sformatf("the model's assertions failed %0d times", dut.assert_failures));
-    $display("checks: %0d", checks);
-    $display("failures = %0d", failures);
-    $display("logic bench end");
-    $finish;
+    finish_run;
   end
 
   // a run that hangs never prints its end line
   initial begin
-    #(2.0e9);
-    $display("FAIL the bench ran past 2 ms of simulated time");
+    #(4.0e9);
+    $display("FAIL the bench ran past 4 ms of simulated time");
     $finish;
   end
 

@@ -35,7 +35,7 @@ The sequence starts when ``CTRL.enable`` is set and ``CTRL.start`` is written wi
      - waits for four good lock windows in a row
    * - locked
      - as acquire
-     - lock and window watch, band and trim frozen
+     - lock and window watch, frequency monitor, band and trim frozen
 
 Band search
 -----------
@@ -62,8 +62,11 @@ In acquire and locked, TAP is counted over back-to-back windows of 32 cycles. FB
 
 - a window whose TAP count is off by 2 or more sets ``LOSS_OF_LOCK`` (sticky) and clears ``LOCK``
 - any change of the REF to FB difference is a cycle slip, which also sets ``LOSS_OF_LOCK``
+- a monitor window whose count is off by 2 or more sets ``MON_FLAG`` (sticky) and ``LOSS_OF_LOCK``
 - WLO or WHI, sampled after the comparator clock's falling edge and synchronised, sets ``VINT_WARN`` for as long as it lasts
 - BAND and TRIM never change; only a new start runs the search again
+
+The frequency monitor counts TAP over back-to-back windows of 256 cycles against 32·N (256, 320 and 384 at N = 8, 10 and 12) from the same synchronised count. It starts with the first ``LOCK`` after a start and keeps counting while the logic reacquires after a loss, until the next start or a disable. A 1% error moves a window by 2.56 to 3.84 counts, so it is flagged within two windows of its onset. ``MON_COUNT`` holds the count of the last complete window.
 
 Loss of lock does not restart the sequence by itself. The comparator clock CMPCK is REF/8, made by the logic.
 

@@ -65,3 +65,29 @@ def latch_count(stat_text):
     if not re.search(r"^\s*\d+(?:\s+\S+)?\s+cells\s*$", stat_text, re.MULTILINE):
         raise RunError("no cell statistics in the synthesis log")
     return sum(int(match.group(1)) for match in LATCH_CELL.finditer(stat_text))
+
+
+DETECT_LINE = re.compile(r"^monitor detect: N = (\d+), error ([+-])1%, phase (\d+), "
+                         r"(?:flag after (\d+) cycles|no flag within (\d+) cycles)\s*$")
+
+
+def detect_cycles(text, modes=(8, 10, 12), phases=16):
+    """Worst REF cycles from the error's onset to the monitor flag, over every case printed.
+
+    A case without a flag counts one cycle beyond the span it was watched for."""
+    worst = None
+    seen = {}
+    for line in text.splitlines():
+        if not line.startswith("monitor detect:"):
+            continue
+        match = DETECT_LINE.match(line.strip())
+        if not match:
+            raise RunError(f"unparsed monitor line: {line.strip()}")
+        n, sign, phase, flagged, span = match.groups()
+        cycles = int(flagged) if flagged is not None else int(span) + 1
+        worst = cycles if worst is None else max(worst, cycles)
+        seen.setdefault((int(n), sign), set()).add(int(phase))
+    short = [f"N = {n} {sign}1%" for n in modes for sign in "+-" if len(seen.get((n, sign), ())) < phases]
+    if short:
+        raise RunError(f"fewer than {phases} onset phases: " + ", ".join(short))
+    return worst

@@ -81,6 +81,7 @@ module rajtik_logic (
   logic        band_write;
   logic        trim_write;
   logic        clear_loss;
+  logic        clear_monitor;
   logic [7:0]  wait_bias;
   logic [7:0]  wait_preset;
   logic [7:0]  wait_preset_edge;
@@ -91,6 +92,9 @@ module rajtik_logic (
   logic        start_allowed;
   logic        busy;
   logic [15:0] count;
+  logic        watch;
+  logic        monitor_far;
+  logic [15:0] mon_count;
 
   rajtik_registers registers (
     .clk               (ref_clk),
@@ -112,7 +116,7 @@ module rajtik_logic (
     .trim_fail         (trim_fail),
     .vint_warn         (vint_warn),
     .mon_flag          (mon_flag),
-    .mon_count         (16'h0000),
+    .mon_count         (mon_count),
     .enable            (enable),
     .mode              (mode),
     .start             (start),
@@ -121,6 +125,7 @@ module rajtik_logic (
     .band_write        (band_write),
     .trim_write        (trim_write),
     .clear_loss        (clear_loss),
+    .clear_monitor     (clear_monitor),
     .wait_bias         (wait_bias),
     .wait_preset       (wait_preset),
     .wait_preset_edge  (wait_preset_edge),
@@ -149,6 +154,7 @@ module rajtik_logic (
     .fb_count         (fb_count),
     .wlo              (wlo_held),
     .whi              (whi_held),
+    .monitor_far      (monitor_far),
     .state            (state),
     .idle             (idle),
     .start_allowed    (start_allowed),
@@ -162,6 +168,7 @@ module rajtik_logic (
     .band             (band),
     .trim             (trim),
     .lock             (lock),
+    .watch            (watch),
     .loss_of_lock     (loss_of_lock),
     .band_fail        (band_fail),
     .trim_fail        (trim_fail),
@@ -169,9 +176,19 @@ module rajtik_logic (
     .count            (count)
   );
 
-  assign div = mode;
+  // frequency monitor on the same TAP count
+  rajtik_monitor #(.COUNT_WIDTH(COUNT_WIDTH)) monitor (
+    .clk       (ref_clk),
+    .rst_n     (ref_rst_n),
+    .run       (watch),
+    .mode      (mode),
+    .tap_count (tap_count),
+    .clear     (clear_monitor),
+    .far       (monitor_far),
+    .flag      (mon_flag),
+    .count     (mon_count)
+  );
 
-  // the frequency monitor is not built, so its flag reads 0
-  assign mon_flag = 1'b0;
+  assign div = mode;
 
 endmodule

@@ -32,6 +32,7 @@ module rajtik_registers (
   output logic        band_write,
   output logic        trim_write,
   output logic        clear_loss,
+  output logic        clear_monitor,
   output logic [7:0]  wait_bias,
   output logic [7:0]  wait_preset,
   output logic [7:0]  wait_preset_edge,
@@ -77,7 +78,8 @@ module rajtik_registers (
   assign trim_write = reg_write && reg_addr == ADDR_TRIM && idle && trim_override;
 
   // sticky status bits are cleared by writing 1
-  assign clear_loss = reg_write && reg_addr == ADDR_STATUS && reg_wdata[1];
+  assign clear_loss    = reg_write && reg_addr == ADDR_STATUS && reg_wdata[1];
+  assign clear_monitor = reg_write && reg_addr == ADDR_STATUS && reg_wdata[5];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -25,6 +25,7 @@ module rajtik_sequencer #(
   input  logic [COUNT_WIDTH-1:0] fb_count,
   input  logic                   wlo,
   input  logic                   whi,
+  input  logic                   monitor_far,
 
   output logic [3:0]             state,
   output logic                   idle,
@@ -39,6 +40,7 @@ module rajtik_sequencer #(
   output logic [2:0]             band,
   output logic [3:0]             trim,
   output logic                   lock,
+  output logic                   watch,
   output logic                   loss_of_lock,
   output logic                   band_fail,
   output logic                   trim_fail,
@@ -190,6 +192,7 @@ module rajtik_sequencer #(
       band_fail <= 1'b0;
       trim_fail <= 1'b0;
       vint_warn <= 1'b0;
+      watch <= 1'b0;
       count <= '0;
       timer <= '0;
       settling <= 1'b0;
@@ -229,6 +232,7 @@ module rajtik_sequencer #(
         band_fail <= 1'b0;
         trim_fail <= 1'b0;
         vint_warn <= 1'b0;
+        watch <= 1'b0;
         timer <= {2'b00, wait_bias} - 1'b1;
         settling <= 1'b1;
 
@@ -241,6 +245,7 @@ module rajtik_sequencer #(
         fup <= 1'b0;
         fdn <= 1'b0;
         vint_warn <= 1'b0;
+        watch <= 1'b0;
         if (band_write)
           band <= write_data[2:0];
         if (trim_write)
@@ -467,7 +472,21 @@ module rajtik_sequencer #(
                   good_windows <= '0;
                 end
               end
+
+              // a monitor window off by 2 or more counts as a loss too
+              if (monitor_far) begin
+                loss_of_lock <= 1'b1;
+                good_windows <= '0;
+                if (current == LOCKED) begin
+                  current <= ACQUIRE;
+                  vint_warn <= 1'b0;
+                end
+              end
             end
+
+            // the monitor runs from the first lock until the next start or disable
+            if (current == LOCKED)
+              watch <= 1'b1;
           end
 
           FAILED: ;

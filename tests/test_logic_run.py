@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from rajtik.logic_run import RunError, failed_checks, figures, latch_count, reached_end, run, tool
+from rajtik.logic_run import RunError, detect_cycles, failed_checks, figures, latch_count, reached_end, run, tool
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -87,3 +87,44 @@ def test_latches_in_kit_cells():
     text = ("     40 6.1E+02 cells\n      2 9.07E+01   sg13g2_dlhq_1\n"
             "      1 2.00E+01   sg13g2_dlygate4sd1_1\n     37 5.0E+02   sg13g2_nand2_1\n")
     assert latch_count(text) == 2
+
+
+def detect_text(cycles=None, missing=None):
+    """Every mode and sign at 16 phases, 300 cycles unless given."""
+    lines = []
+    for n in (8, 10, 12):
+        for sign in "+-":
+            for phase in range(0, 256, 16):
+                key = (n, sign, phase)
+                if key == missing:
+                    lines.append(f"monitor detect: N = {n}, error {sign}1%, phase {phase}, no flag within 1024 cycles")
+                else:
+                    value = (cycles or {}).get(key, 300)
+                    lines.append(f"monitor detect: N = {n}, error {sign}1%, phase {phase}, flag after {value} cycles")
+    return "\n".join(lines) + "\nfalse_flags = 0\n"
+
+
+def test_detect_known_answer():
+    assert detect_cycles((CASES / "logic_monitor_detect.log").read_text()) == 440
+
+
+def test_detect_worst_in_either_order():
+    assert detect_cycles(detect_text({(8, "+", 0): 480, (12, "-", 240): 200})) == 480
+    assert detect_cycles(detect_text({(8, "+", 0): 200, (12, "-", 240): 480})) == 480
+
+
+def test_detect_case_without_flag_is_the_worst():
+    assert detect_cycles(detect_text(missing=(10, "-", 128))) == 1025
+
+
+def test_detect_too_few_phases_fails():
+    text = "\n".join(line for line in detect_text().splitlines() if "N = 10, error -1%, phase 32," not in line)
+    with pytest.raises(RunError, match="N = 10 -1%"):
+        detect_cycles(text)
+    with pytest.raises(RunError, match="fewer than"):
+        detect_cycles("failures = 0\n")
+
+
+def test_detect_garbled_line_fails():
+    with pytest.raises(RunError, match="unparsed"):
+        detect_cycles(detect_text() + "monitor detect: N = 12, error +1%, phase 8, flag after x cycles\n")
