@@ -2,7 +2,9 @@
 """Model bench: cold start, bandwidth and peaking after trim, temperature ramps and a start at the rail."""
 
 import argparse
+import atexit
 import json
+import math
 import os
 import pathlib
 import sys
@@ -13,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rajtik import closedloop, modelrun  # noqa: E402
+from rajtik import closedloop, modelrun, noise  # noqa: E402
 from rajtik.lock import phase_error_sequence  # noqa: E402
 
 DIVIDES = (8, 10, 12)
@@ -294,6 +296,50 @@ def describe(result):
     return ", ".join(parts)
 
 
+def noise_budget(measured, corner, cold, filters, params_dir):
+    """Lines of the noise budget at 600 MHz, N = 12, from the decks and the loop after trim."""
+    chosen = [result for result in cold if result["divide"] == 12 and abs(result["temp"] - corner.temp) < 0.5]
+    if not chosen or "kvi" not in chosen[0]:
+        raise noise.NoiseError(f"no locked N = 12 run at {corner.temp:g} C for the loop's gains")
+    point = chosen[0]
+    lpf = filters.at(corner.temp)
+    loop = noise.Loop(point["kvi"], point["kvp"], point["ii"], point["ip"], lpf["c1"], lpf["rp"], lpf["c2"],
+                      PERIOD / 2)
+    params = json.loads((pathlib.Path(params_dir) / "params.json").read_text())
+    result = noise.budget(measured, loop, params, corner.temp)
+    noise.write_spectra(corner.folder / "noise_spectra.txt", result)
+
+    repeats = measured["repeats"]
+    sensitivity = np.abs(measured["sensitivity"])
+    lines = [f"# noise budget at 600 MHz, N = 12, {corner.temp:g} C: an estimate from the ring's impulse"
+             " sensitivity (charge kicks in a transient) and device noise (.noise at bias points), not a noise run",
+             f"# ring: band {measured['band']}, vint {measured['fraction']:.4f} of VDD ({measured['table']}),"
+             f" {measured['f0'] / 1e6:.2f} MHz, {len(measured['sensitivity'])} kicks of"
+             f" {measured['kick_charge'] * 1e15:.2f} fC against a swing charge of"
+             f" {measured['node_capacitance'] * measured['vdd'] * 1e15:.0f} fC,"
+             f" largest |h| {np.max(sensitivity) * 1e-3:.2f} ps/fC, unsettled {measured['unsettled_s'] * 1e15:.1f} fs",
+             f"# ring: at phases {repeats['phases'][0]:.3f} and {repeats['phases'][1]:.3f}, near the largest |h|,"
+             f" half-charge kicks give {repeats['half'][0] / repeats['full'][0]:.3f} and"
+             f" {repeats['half'][1] / repeats['full'][1]:.3f} of the full-charge h, and n0 half a cycle on gives"
+             f" {repeats['n0'][0] / repeats['full'][0]:.3f} and {repeats['n0'][1] / repeats['full'][1]:.3f} of p0;"
+             " p0's h and noise stand for all eight nodes by symmetry",
+             f"# ring: c = {result['diffusion']:.3e} s, flicker F = {result['slow']:.3e},"
+             f" free-running L(1 MHz) = {10 * np.log10(result['l_offset']):.1f} dBc/Hz with the converter,"
+             f" ring and converter power {result['power'] * 1e3:.3f} mW; the ring alone, its own noise and"
+             f" power, has a figure of merit of {result['fom_ring_db']:.1f} dB",
+             f"# loop: Kvi {loop.kvi / 1e6:.0f} MHz/V, Kvp {loop.kvp / 1e6:.0f} MHz/V, Ii {loop.ii * 1e6:.3f} uA,"
+             f" Ip {loop.ip * 1e6:.3f} uA, bandwidth of the pieces {loop.bandwidth() / 1e6:.3f} MHz against"
+             f" {point['bw'] / 1e6:.3f} MHz from the step; pumps on for {result['duty'] * 100:.2f} % of REF",
+             f"# detector and dividers: {result['edge_delay'] * 1e12:.0f} ps of fitted delay at the ring's noise"
+             f" rate, {math.sqrt(result['edge_variance']) * 1e15:.0f} fs rms an edge (an estimate from the delays)",
+             "# share of the jitter variance, 10 kHz to 25 MHz:"]
+    for name in noise.SOURCES:
+        lines.append(f"#   {noise.LABELS[name]:24s} {100 * result['shares'][name]:6.2f} %")
+    lines += [f"# noise decks: {measured['deck_seconds'] / 60:.2f} min beside the fit",
+              f"rj_ps = {result['rj_ps']:.3f}", f"fom_db = {result['fom_db']:.2f}"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/model", help="run folder when run by hand")
@@ -303,6 +349,10 @@ def main():
     corner = Corner(args.folder)
     started = time.time()
     missing = []
+
+    # the noise budget's transistor decks run beside the fit
+    noise_job = noise.start(corner.folder / "noise")
+    atexit.register(noise.stop, noise_job)
 
     # fit, then one compile of models, logic and testbench
     if args.params:
@@ -341,6 +391,12 @@ def main():
         rails = [rail_start(bench, divide, corner.temp) for divide in DIVIDES]
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"model: {error}")
+
+    try:
+        noise_lines = noise_budget(noise.join(noise_job), corner, cold, filters, params_dir)
+    except (noise.NoiseError, KeyError, OSError) as error:
+        noise_lines = None
+        noise_failure = str(error)
 
     # cold start and the loop after trim
     print(f"# corner {corner.name}, VDD {corner.vdd:.2f} V; step {STEP_PS:.0f} ps on REF after lock")
@@ -403,6 +459,9 @@ def main():
     print(f"model_minutes = {(time.time() - started) / 60:.2f}")
     if missing:
         raise SystemExit("model: no figures from " + ", ".join(missing))
+    if noise_lines is None:
+        raise SystemExit(f"model: noise budget: {noise_failure}")
+    print("\n".join(noise_lines))
 
 
 if __name__ == "__main__":

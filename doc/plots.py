@@ -15,7 +15,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from rajtik import bands, lock, waveform  # noqa: E402
+from rajtik import bands, lock, noise, waveform  # noqa: E402
 
 F_REF = 50e6
 
@@ -73,14 +73,37 @@ def lock_transient(data_path, out_path, vdd):
     figure.savefig(out_path)
 
 
+def phase_noise(spectra_path, out_path, title):
+    spectra = noise.read_spectra(spectra_path)
+    f = spectra["f_hz"]
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
+    for name in noise.SOURCES:
+        axes.semilogx(f, 10 * np.log10(spectra[f"l_{name}"]), label=noise.LABELS[name], linewidth=1)
+    axes.semilogx(f, 10 * np.log10(spectra["l_total"]), color="black", linewidth=1.8, label="total in loop")
+    axes.semilogx(f, 10 * np.log10(spectra["l_free"]), color="black", linestyle="--", linewidth=0.8,
+                  label="oscillator alone")
+    axes.axvspan(noise.BAND_LOW, noise.BAND_HIGH, color="grey", alpha=0.08)
+    axes.set_xlabel("offset from 600 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-190, -50)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6, ncol=2, loc="upper right")
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out_path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "noise"])
     parser.add_argument("source")
     parser.add_argument("output")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--title", default="Phase noise by source at 600 MHz, N = 12")
     args = parser.parse_args()
-    if args.kind == "tuning":
+    if args.kind == "noise":
+        phase_noise(args.source, args.output, args.title)
+    elif args.kind == "tuning":
         tuning(args.source, args.output, args.vdd)
     else:
         lock_transient(args.source, args.output, args.vdd)
