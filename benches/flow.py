@@ -38,6 +38,12 @@ def check_tools():
         raise ReportError(f"FLOW_HOME '{home}' holds no stock flow")
 
 
+def cores():
+    # nproc follows OMP_NUM_THREADS, as the flow script's NUM_CORES does
+    result = subprocess.run(["nproc"], capture_output=True, text=True)
+    return result.stdout.strip() or "?"
+
+
 def run_flow(work):
     # the flow starts make, yosys and openroad, so a time-out ends the whole group
     with open(work / "run.log", "w") as log:
@@ -79,7 +85,7 @@ def main():
         print(f"flow at {corner}: setup {reports[corner]['setup_slack_ns']:.4f} ns, "
               f"hold {reports[corner]['hold_slack_ns']:.4f} ns", file=sys.stderr)
     print(f"flow: {usage['cells']} cells without fill, {usage['area_um2']:.0f} um2 "
-          f"({usage['utilization_pct']:.0f}% of the core), {minutes:.1f} minutes on {len(os.sched_getaffinity(0))} cores",
+          f"({usage['utilization_pct']:.0f}% of the core), {minutes:.1f} minutes on {cores()} cores",
           file=sys.stderr)
 
     print(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")
