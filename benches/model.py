@@ -394,7 +394,7 @@ def main():
 
     try:
         noise_lines = noise_budget(noise.join(noise_job), corner, cold, filters, params_dir)
-    except (noise.NoiseError, KeyError, OSError) as error:
+    except (ValueError, KeyError, OSError) as error:
         noise_lines = None
         noise_failure = str(error)
 

@@ -76,18 +76,19 @@ def lock_transient(data_path, out_path, vdd):
 def phase_noise(spectra_path, out_path, title):
     spectra = noise.read_spectra(spectra_path)
     f = spectra["f_hz"]
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
-    for name in noise.SOURCES:
-        axes.semilogx(f, 10 * np.log10(spectra[f"l_{name}"]), label=noise.LABELS[name], linewidth=1)
-    axes.semilogx(f, 10 * np.log10(spectra["l_total"]), color="black", linewidth=1.8, label="total in loop")
+    figure, axes = plt.subplots(figsize=(6.0, 4.4), dpi=100)
+    axes.semilogx(f, 10 * np.log10(spectra["l_total"]), color="black", linewidth=3.0, alpha=0.35,
+                  label="total in loop")
     axes.semilogx(f, 10 * np.log10(spectra["l_free"]), color="black", linestyle="--", linewidth=0.8,
                   label="oscillator alone")
+    for name in noise.SOURCES:
+        axes.semilogx(f, 10 * np.log10(spectra[f"l_{name}"]), label=noise.LABELS[name], linewidth=1)
     axes.axvspan(noise.BAND_LOW, noise.BAND_HIGH, color="grey", alpha=0.08)
     axes.set_xlabel("offset from 600 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-190, -50)
+    axes.set_ylim(-190, -40)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=6, ncol=2, loc="upper right")
+    axes.legend(fontsize=6.5, ncol=3, loc="lower left")
     axes.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(out_path)

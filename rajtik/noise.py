@@ -529,13 +529,14 @@ class Measurement:
     def kicks(self, band, fraction, frequency, rising):
         period = 1 / frequency
 
-        # the train: 32 phases into p0 on a golden-ratio sequence, so that a small error in
-        # the probe's period leaves no gap in the cycle; then p0 again at half charge near
-        # the two largest |h|, just before the differential crossings, at full and half
-        # charge; and n0 half a cycle on, which symmetry makes the same as p0
-        plan = [("p0", (k * GOLDEN) % 1, 1.0) for k in range(KICKS)]
-        plan += [("p0", phase, charge) for charge in (1.0, 0.5) for phase in PEAK_PHASES]
+        # the repeats go first, while the probe's period still places them: p0 near the two
+        # largest |h|, just before the differential crossings, at full and half charge, and n0
+        # half a cycle on, which symmetry makes the same as p0. The 32 phases into p0 follow
+        # on a golden-ratio sequence, so that the small error of the probe's period, which
+        # adds up over the train, leaves no gap in the cycle.
+        plan = [("p0", phase, charge) for charge in (1.0, 0.5) for phase in PEAK_PHASES]
         plan += [("n0", (phase + 0.5) % 1, 1.0) for phase in PEAK_PHASES]
+        plan += [("p0", (k * GOLDEN) % 1, 1.0) for k in range(KICKS)]
         first = rising[0] + math.ceil((KICK_START - rising[0]) / period) * period
         times = [first + index * KICK_SPACING * period + phase * period for index, (_, phase, _) in enumerate(plan)]
         stop = times[-1] + KICK_SPACING * period
@@ -576,17 +577,16 @@ gkickn 0 n0 kickn 0 0
         phases = ((np.array(times) - last) / period) % 1
         charges = np.array([KICK_CHARGE * entry[2] for entry in plan])
         sensitivity = shifts / charges
-        count = KICKS
+        count = len(plan) - KICKS
         power_window = (free["time"] >= before[0]) & (free["time"] <= before[-1])
         ring_power = -float(np.mean(free["i(vring)"][power_window])) * self.vdd
         converter_power = -float(np.mean(free["i(vconv)"][power_window])) * self.vdd
 
         self.result.update(
-            f0=1 / period, kick_charge=KICK_CHARGE, phases=phases[:count].tolist(),
-            sensitivity=sensitivity[:count].tolist(), unsettled_s=unsettled,
-            repeats={"phases": phases[count:count + 2].tolist(), "full": sensitivity[count:count + 2].tolist(),
-                     "half": sensitivity[count + 2:count + 4].tolist(), "n0_phases": phases[count + 4:].tolist(),
-                     "n0": sensitivity[count + 4:].tolist()},
+            f0=1 / period, kick_charge=KICK_CHARGE, phases=phases[count:].tolist(),
+            sensitivity=sensitivity[count:].tolist(), unsettled_s=unsettled,
+            repeats={"phases": phases[:2].tolist(), "full": sensitivity[:2].tolist(), "half": sensitivity[2:4].tolist(),
+                     "n0_phases": phases[4:6].tolist(), "n0": sensitivity[4:6].tolist()},
             ring_power=ring_power, converter_power=converter_power)
 
         # bias points over the last free cycle before the first kick

@@ -17,3 +17,8 @@ Fix: the kick phases follow a golden-ratio sequence, which leaves no gap
 for any small error in the period, and every phase is read back from the
 free-running run's own crossings. The repeats are placed just before the
 crossings of p0 - n0 (phases 0 and 0.42), where the sensitivity is largest.
+
+The next run at slow placed the repeats at 0.79 and 0.20 instead, because
+they came after the 32 kicks and the period error had moved them by a fifth
+of a cycle again. The repeats now come first in the train, where the error
+is below 0.04 of a cycle.
