@@ -85,7 +85,7 @@ def main():
         print(f"flow at {corner}: setup {reports[corner]['setup_slack_ns']:.4f} ns, "
               f"hold {reports[corner]['hold_slack_ns']:.4f} ns", file=sys.stderr)
     print(f"flow: {usage['cells']} cells without fill, {usage['area_um2']:.0f} um2 "
-          f"({usage['utilization_pct']:.0f}% of the core), {minutes:.1f} minutes on {cores()} cores",
+          f"({usage['utilization_pct']:.0f}% of the core), {minutes:.1f} minutes, NUM_CORES {cores()}",
           file=sys.stderr)
 
     print(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")

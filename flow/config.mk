@@ -18,6 +18,9 @@ export HOLD_SLACK_MARGIN = 0.05
 # floorplan and placement
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.62
+# a site on either side of every cell halves the detailed router's work on Metal2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(RAJTIK_FLOW)make_tracks.tcl
 
 # clock tree, with the port budgets set again once it is built
