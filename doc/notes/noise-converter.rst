@@ -11,7 +11,9 @@ into about 150 Hz/√Hz of frequency noise. It takes 96.7 % of the jitter
 variance. The loop's bandwidth of about 2.2 MHz leaves it unsuppressed just
 where its phase noise peaks (-79 dBc/Hz at 1 MHz in the loop). The ring's
 own devices give -102 dBc/Hz at 1 MHz in the loop and 0.5 % of the
-variance, and the ring alone has a figure of merit of -153 dB.
+variance, and the ring alone has a figure of merit of -153 dB. At fast
+(-40 °C, 1.26 V) the budget gave 59.2 ps and -129.3 dB, with 96.8 % of the
+variance from the converter.
 
 The noise is spread over the devices of the converter's current path
 rather than held in one. ``.noise`` of vcn at slow lists, as shares of the

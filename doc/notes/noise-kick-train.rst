@@ -21,4 +21,10 @@ crossings of p0 - n0 (phases 0 and 0.42), where the sensitivity is largest.
 The next run at slow placed the repeats at 0.79 and 0.20 instead, because
 they came after the 32 kicks and the period error had moved them by a fifth
 of a cycle again. The repeats now come first in the train, where the error
-is below 0.04 of a cycle.
+is below 0.04 of a cycle. At fast (-40 °C, band 4) they landed at 0.000 and
+0.418, the half-charge kicks gave 0.977 and 0.934 of the full-charge
+sensitivity, and the kicks into n0 gave 0.952 and 0.941 of those into p0.
+At slow (code of commit 2cbe39e) the repeats landed at 1.000 and 0.412 and
+gave 1.004 and 0.859, and n0 gave 0.870 and 0.673. The sensitivity rises
+steeply just before 0.42 at slow (0.29 ps/fC at 0.34, 0.91 at 0.40), so a
+small error in the place of a single kick moves those two ratios a lot.
