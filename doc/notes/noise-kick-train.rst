@@ -25,6 +25,10 @@ is below 0.04 of a cycle. At fast (-40 °C, band 4) they landed at 0.000 and
 0.418, the half-charge kicks gave 0.977 and 0.934 of the full-charge
 sensitivity, and the kicks into n0 gave 0.952 and 0.941 of those into p0.
 At slow (code of commit 2cbe39e) the repeats landed at 1.000 and 0.412 and
-gave 1.004 and 0.859, and n0 gave 0.870 and 0.673. The sensitivity rises
-steeply just before 0.42 at slow (0.29 ps/fC at 0.34, 0.91 at 0.40), so a
-small error in the place of a single kick moves those two ratios a lot.
+gave 1.004 and 0.859, and n0 gave 0.870 and 0.673. The kicks into n0
+landed at 0.473 and 0.886, which is 0.026 of a cycle before the p0 repeats
+half a cycle on, and the sensitivity rises steeply just before 0.41 at slow
+(0.36 ps/fC at 0.356, 1.09 at 0.406). The ratios at 0.41 and those of n0
+therefore carry the drift of the kick phases as well as any nonlinearity.
+The ratio at the flat peak near 0 (1.004) shows the 1 fC kicks to be
+linear.
