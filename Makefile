@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias pfd cpi cpp lpf vctl ring d2s div2 cnt cmpl cmph obuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff clean loop loop-run plots
+.PHONY: all netlists test signoff clean loop loop-run plots flow
 
 all: netlists build/layout/ring.gds
 
@@ -30,6 +30,10 @@ test:
 loop: netlists
 	signoff sim signoff/rajtik.toml loop --corner typ
 
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 benches/flow.py --folder build/work/flow
+
 signoff: netlists
 	signoff run signoff/rajtik.toml
 
@@ -38,7 +42,7 @@ signoff: netlists
 LOOP_DATA ?= build/loop/closed.dat
 PYTHON_EXE ?= python3
 
-plots: doc/img/tuning.png doc/img/lock.png doc/img/ring_layout.png
+plots: doc/img/tuning.png doc/img/lock.png doc/img/ring_layout.png doc/img/phase_noise.png
 
 doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists build/extracted/ring.spice
 	@mkdir -p build/tuning
@@ -58,6 +62,14 @@ loop-modes: netlists build/extracted/ring.spice
 	status=0; wait $$eight || status=1; wait $$ten || status=1; \
 	for n in 8 10; do echo "== N = $$n, build/loop-n$$n"; cat build/loop-n$$n/loop.log; done; \
 	exit $$status
+
+# phase noise by source from a model bench's noise budget (default: the slow corner of `make signoff`)
+NOISE_DATA ?= build/signoff/rajtik/spec/model/slow/noise_spectra.txt
+NOISE_TITLE ?= Phase noise by source at 600 MHz, N = 12, slow corner (model bench)
+
+doc/img/phase_noise.png: doc/plots.py rajtik/noise.py
+	test -f $(NOISE_DATA) || { echo "$(NOISE_DATA): run the model bench first (make signoff)"; exit 1; }
+	python3 doc/plots.py noise $(NOISE_DATA) $@ --title "$(NOISE_TITLE)"
 
 doc/img/lock.png: doc/plots.py
 	test -f $(LOOP_DATA) || $(MAKE) loop-run

@@ -8,8 +8,12 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # TAP and FB reach REF only as Gray codes through two flip-flops (FB on the
-# falling edge of REF), and the reset synchronisers release each domain alone
-set_clock_groups -asynchronous -group REF -group TAP -group FB
+# falling edge of REF). The bits must land within one source period of each
+# other, or a sample could mix two codes, so the crossing keeps a bound of
+# 4.0 ns of data delay and loses only its hold check
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks TAP] -to [get_clocks REF]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks FB] -to [get_clocks REF]
+set_false_path -hold -from [get_clocks {TAP FB}] -to [get_clocks REF]
 
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
