@@ -210,3 +210,58 @@ The drawn ring (``layout/ring.tcl``), its schematic with the phase loads and the
      - low
      - No change. The budget and the drift row are set at vmid, where the loop works. The model is fitted at -40, 27 and 125 °C along the whole window, so the ramps see the larger drift at the window's bottom.
      - drift bench row ``drift`` (vmid) and the model bench's ramps (rows ``ramp_reserve``, ``ramp_unlocks``, ``ramp_band_changes``).
+
+Monitor, logic flow and noise budget
+------------------------------------
+
+The frequency monitor with its registers and logic-bench cases, the flow's constraints, script and report parser, and the noise budget were given, with the specification and the plan, to a reviewer who had no part in them. The reviewer worked the cases by a logic-bench run with one added persistent-fault case at N = 12 on the typical parameters, a sweep of 9216 runs of the monitor alone in Icarus, two static timing runs of the routed logic at the slow library, the noise tests with four factors changed by hand, and one ngspice operating point. The full logic bench, the whole flow, the fast corner of the timing and the noise decks were not run for the review. The findings were not fixed in this change, because each would change code that the clean-clone CI run recorded in the datasheet had already judged. They stand open, in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - A persistent +1% error at N = 12 (the bench's feedback-counter fault) held for 2048 REF cycles. MON_FLAG rises after 126 cycles, but acquire's 32-cycle windows read 48.48 counts against 48 and FB stays exact, so LOCK rises again about 128 cycles after each flagged window and is high for 48% of the time after the first flag. LOSS_OF_LOCK and MON_FLAG stay set.
+     - medium
+     - Not made. After a loss raised by the monitor, acquire is to wait for a monitor window within ±1 count before LOCK may rise, with a bench check that LOCK stays low while the error lasts.
+     - Nothing yet (pending ``monitor_relock``).
+   * - M-2
+     - An ideal 1% step of TAP at every one of the 256 onset phases, six TAP sub-phases, each mode and both signs gives a worst detection of 460 REF cycles (N = 8, -1%, onset at phase 53), against the bench's 440. The bench tries every eighth phase, and its miscount starts at the first FB cycle.
+     - low
+     - Not made. The bench is to try every onset phase at least from 40 to 80 and start the miscount at several points. The row still holds with 52 cycles to spare.
+     - Row ``monitor_detect`` (optimistic by 20 cycles, pending ``monitor_detect_sweep``).
+   * - M-3
+     - MON_COUNT and COUNT are read as two bytes with no snapshot. At N = 8, windows of 255 and then 256 counts read as 511 or 0 when the two reads straddle the window's end.
+     - low
+     - Not made. The high byte is to be held when the low byte is read.
+     - Nothing yet (pending ``count_snapshot``).
+   * - F-1
+     - With the TAP port renamed in the constraints, ``openroad`` exits 0 with TAP as a virtual clock and the bench accepts the slack. ``check_setup`` lists 21 unclocked pins and 30 unconstrained endpoints only in a report that nothing reads.
+     - medium
+     - Not made. The corner timing is to write the ``check_setup`` counts into its report, and the parser is to fail on a missing or nonzero count.
+     - Nothing yet (pending ``flow_unclocked_check``).
+   * - F-2
+     - The bench reads only the detailed router's violations. Antenna, slew, capacitance and fanout violations are not parsed (all were 0 in the reviewer's run).
+     - low
+     - Not made. Those counts are to be parsed and held at zero.
+     - Nothing yet (pending ``flow_other_violations``).
+   * - N-1
+     - Four factor changes in the budget (the 1/2 of the phase noise, the 2 of the ring term, the 1/2 of the converter term in the figure of merit, and the converter's referral to vint, a factor of about 18 on the dominant term) each pass ``tests/test_noise.py`` and the whole test suite.
+     - medium
+     - Not made. A known-answer test of the whole budget with a flat converter density and no loop gain, a ring-only case, a test of the referral and a figure-of-merit case with the converter are to be added.
+     - Nothing yet (pending ``noise_tests``).
+   * - N-2
+     - The converter term takes the larger of the vcn- and vcp-referred densities, each with the whole Kvi. At slow and 1 MHz these are 245 and 273 nV/√Hz, and the correlated, weighted sum lies between about 183 and 273, up to 3.5 dB less. The jitter would fall to no less than about 50 ps, so the row stays missed.
+     - low
+     - Not made. One ``.noise`` run on the weighted sum of both partial sensitivities is to replace the bound.
+     - Row ``random_jitter`` (an upper bound on the converter's part, pending ``noise_converter_weighting``).
+   * - N-3
+     - The kick and power deck biases the converter from an ideal 10 µA into a diode (nbias 0.444 V at slow and 125 °C), and the converter's noise deck from the bias block (0.415 V).
+     - low
+     - Not made. Both decks are to take the bias block's nbias.
+     - Nothing yet (pending ``noise_bias_point``).

@@ -33,7 +33,7 @@ symmetry check into n0            1 fC     0.5 and 0.92
 ================================  =======  ==========================
 
 The repeats come first, so that the probe's period still places them near
-the largest |h|. The shift of each kick is the mean offset of the kicked crossings of p0 - n0
+the largest magnitude of h. The shift of each kick is the mean offset of the kicked crossings of p0 - n0
 over the two periods before the next kick, less the same before this kick.
 Phases are read from the free run's own crossings. The ring is four
 identical stages with both outputs, so the sensitivity h and the noise of p0

@@ -16,58 +16,18 @@ Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.
              ┌──────────── rajtik_logic, REF domain ─────────────┐
  TAP, FB ───►│ TAP and FB counters, Gray code into REF           ├──► EN, PDEN, HOLD, PRESET[1:0]
  WLO, WHI ──►│ sequencer: bias, preset, band search, trim,       ├──► FUP, FDN, TRIM[3:0]
- REF ───────►│ acquire, lock, slip and window watch              ├──► BAND[2:0], DIV[1:0], CMPCK
+ REF ───────►│ acquire, lock, slip, window and frequency watch   ├──► BAND[2:0], DIV[1:0], CMPCK
  registers ◄►│ register port                                     ├──► LOCK and status
              └───────────────────────────────────────────────────┘
 ```
 
 The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 2.4 pF of ripple filtering. In vctl, two amplifiers hold the ends of an rppd at vprop and vmid, and four times its current is added to the oscillator current, so Kvp is twice Kvi over process and temperature. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
 
-The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brings the loop from reset to lock: it settles the bias, presets vint to vmid, searches the band on TAP counts, trims both pumps from the forced proportional step, and then watches the lock, cycle slips and the integral window. Every block also has a real-number SystemVerilog model (`model/`), fitted at each corner from short transistor benches at -40, 27 and 125 °C, which the model bench runs with the logic in the loop.
+The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brings the loop from reset to lock: it settles the bias, presets vint to vmid, searches the band on TAP counts, trims both pumps from the forced proportional step, and then watches the lock, cycle slips and the integral window, while the frequency monitor compares TAP over 256 REF cycles with 32·N. Every block also has a real-number SystemVerilog model (`model/`), fitted at each corner from short transistor benches at -40, 27 and 125 °C, which the model bench runs with the logic in the loop.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/rajtik.toml` in the clean-clone `.ci/run` of commit 41df735 on 8 cores, except the two rows marked `make loop-modes`. The Source column says what was simulated: *extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, with nothing behavioural in it; *schematic* is a bench without the ring; *model* is the real-number SystemVerilog model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists (extracted ring included); *logic* is the RTL alone or on the committed typical model. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise.
-
-| Row | Limit | typ | slow | fast | Source | Run |
-|---|---|---|---|---|---|---|
-| lowest band at the window's bottom (MHz) | ≤ 400 | 216.0 | 192.5 | 236.1 | extracted | osc |
-| highest band at the window's top (MHz) | ≥ 600 | 880.6 | 712.7 | 1068 | extracted | osc |
-| least overlap of adjacent bands (%) | ≥ 5 | 69.5 | 63.0 | 76.8 | extracted | osc |
-| band 0 at vtl, band 7 at vth (MHz) | ≤ 400, ≥ 600 | 238.5 / 837.0 | 211.5 / 679.0 | 262.2 / 1012 | extracted | osc |
-| highest frequency, band 7 with vint and vprop at VDD (MHz) | dividers counted at 1.25 times it | 1112 | 878 | 1384 | extracted | osc, divover (every pulse counted at each temperature end) |
-| Kvi, Kvp at vmid in the band nearest 600 MHz (MHz/V) | 700 to 1000, 1200 to 2400 | 795, 1599 | 738, 1443 | 848, 1730 | extracted | osc |
-| ring power near 600 MHz (mW) | ≤ 2.6 | 1.61 | 1.36 | 2.01 | extracted | osc |
-| frequency drift at fixed vint, -40 to 125 °C (%) | ≤ 10 | 3.8 | 5.8 | 2.4 | extracted | drift |
-| Kvp/Kvi of the converter, -40, 27 and 125 °C | 1.8 to 2.2 | 1.96 to 2.04 | 1.96 to 2.05 | 1.96 to 2.04 | schematic | vctl |
-| duty cycle at each output, 20 mismatch samples (%) | 46 to 54 | 48.9 to 49.8 | 49.1 to 50.0 | 48.8 to 49.6 | extracted | obuf, driven by ring and vctl |
-| comparator offset, 3 sigma of 20 mismatch samples (mV) | within ±10 | cmpl 6.1, cmph 8.1 | | | schematic | cmpoff (typical corner only) |
-| largest phase error, last ten REF cycles (ps) | ≤ 100 | 43.8 | 20.9 | 50.3 | extracted | loop, N = 12 |
-| mean frequency error, last ten REF cycles (ppm) | ≤ 100 | -5.8 | 18.1 | 21.5 | extracted | loop, N = 12 |
-| reference spur at 600 MHz (dBc) | ≤ -32 | -58.6 | -63.0 | -48.8 | extracted | loop, N = 12 |
-| power at 600 MHz, buffer included (mW) | ≤ 14 at typ | 2.89 | 2.39 | 3.47 | extracted | loop, N = 12 |
-| loop at N = 8: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 49.9, -8.1, -53.6, 2.24 | | | extracted | `make loop-modes` |
-| loop at N = 10: phase error (ps), frequency error (ppm), spur (dBc), power (mW) | ≤ 100, ≤ 100 | 55.6, 58.5, -50.1, 2.56 | | | extracted | `make loop-modes` |
-| model against transistors, 1 ns phase step (% of the step) | ≤ 20 | 5.4 | 8.3 | 6.8 | model and extracted | loop |
-| closed-loop bandwidth after trim, every mode and temperature (MHz) | 1.75 to 3.25 | 2.06 to 2.22 | 2.15 to 2.34 | 2.02 to 2.24 | model | model |
-| jitter-transfer peaking after trim, every mode and temperature (dB) | ≤ 1.5 | 0.85 to 1.04 | 0.67 to 0.92 | 0.98 to 1.20 | model | model |
-| vint's least distance from a window edge, ramps -40 to 125 °C and back (%) | ≥ 10 | 31.3 | 25.0 | 36.7 | model | model |
-| losses of lock and band changes during the ramps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model | model |
-| cold start to lock with search and trim (µs) | ≤ 25 (stretch) | 21.9 | 24.4 | 21.9 | model | model |
-| starts with vint at VDD that never lock; failed model checks | 0; 0 | 0; 0 | 0; 0 | 0; 0 | model | model |
-| failed checks of the logic bench; outputs unknown after reset | 0; 0 | 0; 0 | | | logic | logic (no corner) |
-
-The bands were not changed for the drawn ring. The extracted ring runs at about 0.7 of the schematic with estimated wire loads, and that centres the plan: at N = 12 the loop bench chose band 5 with vint preset to 0.622 V at typ, band 7 at 0.577 V at slow and band 4 at 0.619 V at fast, all within 0.03 of VDD of vmid, and at typ it chose band 1 at 0.649 V for N = 8 and band 3 at 0.632 V for N = 10. The trim took codes 1 to 6 at N = 8 and never reached an end code. The two `make loop-modes` runs used the deck, the extracted ring and the models of commit 41df735, run outside CI beside the CI run (28.1 and 31.5 minutes, both at once); their spur is the largest sideband, at 50 MHz for N = 8 and 6.25 MHz for N = 10. The spur is read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run; at fast the loop is still settling in that window, so that figure reads a few dB high (note loop-settle-length). The model rows at each corner take every mode (N = 8, 10, 12) and temperature after trim, and the ramps from each end after a search at that end with the target at the search's decision boundary; the cold start is the longest over modes and temperatures. The comparator offsets pass at 20 mismatch samples; an earlier 60-sample run of cmph gave 10.05 mV, so its margin is thin.
-
-The CI run took 84 minutes on 8 cores, sign-off of both configurations and the four planted faults included (the faults' runs 34 minutes), with the two `make loop-modes` runs beside it for its first 30 minutes. It ended with SIGNOFF OPEN for `rajtik` (86 of 92 items, every failure in `signoff/pending`) and SIGNOFF PASS for `ring`, and each planted fault was caught: the lpf fault raised the peaking to 5.4 to 8.3 dB, and the ring's layout fault failed LVS. The loop bench took 35.1, 31.1 and 37.1 minutes at typ, slow and fast (closed-loop run 21 to 25 minutes), against its budget of 25, and the model bench 22.3, 21.8 and 22.8 (fit 16 to 17 minutes), against its budget of 10. Both grew with the extracted ring, whose fingers are separate devices, and both stand in `signoff/pending` (model_bench_time, ci_time). The logic bench took about 30 seconds, synthesis included (0 latches, 49 977 µm² of kit cells, typical library).
-
-![tuning curves](doc/img/tuning.png)
-
-The tuning curves are from `doc/tuning.sp` at the typical corner on the extracted ring of commit 2aa185a, whose layout commit 41df735 keeps (`make plots`). The lock transient below is from the typical loop run of the CI run named above (`make doc/img/lock.png LOOP_DATA=build/signoff/rajtik/spec/loop/typ/closed.dat`, extracted ring): the 1 ns REF step at 0 and the phase error at every REF edge after it.
-
-![lock transient](doc/img/lock.png)
-
-Not built yet, so without a figure and in `signoff/pending`: the noise budget (random jitter and the oscillator's figure of merit), the frequency monitor, the OpenROAD flow of the logic, and the datasheet.
+The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit 6ad4bbe, except the few that it names as by-hand runs. That run took 81 minutes on 8 cores with an empty HOME. In that run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (91 of 92 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by `peaking` (5.4 to 8.3 dB) and the ring's layout fault by LVS.
 
 ## Drawn ring
 
@@ -81,7 +41,7 @@ The plot is drawn from the GDS by `doc/layout.py` (`make doc/img/ring_layout.png
 
 ## Use
 
-The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog, Yosys with its built-in `read_slang`, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with its stock flow under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -93,7 +53,8 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 | `make test` | the Python tests (`python3 -m pytest -q tests`), which also compile the models in Icarus |
 | `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, written to `doc/crossings.rst` |
-| `make plots` | the tuning curves (`doc/tuning.sp`, extracted ring) and the lock transient (`make loop-run`), written to `doc/img/` by `doc/plots.py`, and the ring's layout plot by `doc/layout.py` (needs the `klayout` Python module, as in `$PYTHON_EXE`) |
+| `make flow` | the logic through the stock OpenROAD flow (`flow/`, `$FLOW_HOME`), timed at the slow and fast corners |
+| `make plots` | the tuning curves (`doc/tuning.sp`, extracted ring), the lock transient (`make loop-run`) and the phase noise by source (from the slow model bench of `make signoff`), written to `doc/img/` by `doc/plots.py`, and the ring's layout plot by `doc/layout.py` (needs the `klayout` Python module, as in `$PYTHON_EXE`) |
 
 `make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists and the ring's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -105,14 +66,15 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 | `spice/rajtik_pll.spice` | top level, joining the leaves |
 | `spice/wl_NAME.spice` | estimated wire load of each leaf that is not drawn (the ring has none) |
 | `layout/ring.tcl` | the Magic script that draws the ring core |
-| `rtl/` | the calibration logic, one module a file (`rtl/README.rst`) |
-| `model/` | real-number models of the leaves, `rajtik_pll.sv` joining them, `fit.py` and the committed typical parameters `rajtik_params.svh` that it generates |
+| `rtl/` | the calibration logic and the frequency monitor, one module a file (`rtl/README.rst`) |
+| `flow/` | the stock-flow configuration, constraints and script of the logic (`flow/README.rst`) |
+| `model/` | real-number models of the leaves, `rajtik_pll.sv` joining them, `fit.py` and the parameters that it generated in a sign-off run on the extracted ring, typical in `model/` and slow and fast in `model/corners/` |
 | `benches/` | one ngspice deck per block, `ring_loads.spice` (the ring's real next stages), the command benches `loop.py`, `model.py` and `logic.py` with their testbenches, and the crossing corners |
 | `rajtik/` | measurement code: waveforms, duty cycle, band table, reference spur, lock figures, closed-loop response, model runs and the fit |
 | `aid/stand_ins.spice` | behavioural stand-ins with the leaves' ports, used only as a design aid (`python3 benches/loop.py --aid all`) |
 | `signoff/` | `rajtik.toml` (cells, benches, project rows, faults), `ring.toml` (the ring's analog configuration), the locked limits and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | calibration and model, design review, crossings, design notes, plots and their generator |
+| `doc/` | the datasheet, calibration and model, design review, crossings, design notes, plots and their generator |
 
 ## Loop bench
 
@@ -120,7 +82,7 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 
 ## Model bench
 
-`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled).
+`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled). Beside the fit, the noise budget (`rajtik/noise.py`) runs its transistor decks at the corner: a transient of the ring at 600 MHz with 38 small charge kicks (32 of 1 fC spread over the cycle and six repeats at half charge and on the other output) for the impulse sensitivity, `.noise` of the ring at 32 bias points over a cycle, and `.noise` of the converter, the bias, the filter and both pumps. It carries every source through the fitted loop at N = 12 and prints `rj_ps` and `fom_db`, both estimates (note noise-budget).
 
 ## References
 
