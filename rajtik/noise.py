@@ -20,6 +20,8 @@ import numpy as np
 from rajtik import closedloop, fitting, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# written into the deck rather than included, so that the fit's runner sees the kit cells in it
+RING_LOADS = ROOT / "benches/ring_loads.spice"
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 600e6
 F_REF = 50e6
@@ -433,16 +435,9 @@ xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
 * the ring's next stages as in the top level
-xd2s vddl 0 p0 n0 ckd d2s
-xwld2s p0 n0 ckd 0 wl_d2s
-xdiv vddl 0 ckd q2 q2b div2
-xwldiv ckd q2 q2b 0 wl_div2
-xobuf vddl 0 p2 n2 ckp ckn obuf
-xwlobuf p2 n2 ckp ckn 0 wl_obuf
-xlanep lanep ckp vddl 0 sg13g2_inv_16
-xlanen lanen ckn vddl 0 sg13g2_inv_16
-clanep ckp 0 50f
-clanen ckn 0 50f
+{RING_LOADS.read_text()}
+xfeedback p0 n0 vddl 0 feedback_load
+xoutput p2 n2 vddl 0 output_load
 
 .ic v(p0)={vdd} v(n0)=0 v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}
 """
