@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test signoff clean loop loop-run plots flow
 
-all: netlists build/layout/ring.gds
+all: netlists build/layout/ring.gds build/extracted/ring_joined.spice
 
 netlists: $(NETLISTS)
 
@@ -44,18 +44,18 @@ PYTHON_EXE ?= python3
 
 plots: doc/img/tuning.png doc/img/lock.png doc/img/ring_layout.png doc/img/phase_noise.png
 
-doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists build/extracted/ring.spice
+doc/img/tuning.png: doc/tuning.sp doc/plots.py netlists build/extracted/ring_joined.spice
 	@mkdir -p build/tuning
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/tuning/
 	cd build/tuning && ngspice -b ../../doc/tuning.sp > tuning.log 2>&1
 	python3 doc/plots.py tuning build/tuning/tuning.log $@
 
-loop-run: netlists build/extracted/ring.spice
+loop-run: netlists build/extracted/ring_joined.spice
 	python3 benches/loop.py --folder build/loop
 
 # the transistor loop at N = 8 and N = 10, typical corner, both at once
 .PHONY: loop-modes
-loop-modes: netlists build/extracted/ring.spice
+loop-modes: netlists build/extracted/ring_joined.spice
 	@mkdir -p build/loop-n8 build/loop-n10
 	@python3 benches/loop.py --divide 8 --folder build/loop-n8 > build/loop-n8/loop.log 2>&1 & eight=$$!; \
 	python3 benches/loop.py --divide 10 --folder build/loop-n10 > build/loop-n10/loop.log 2>&1 & ten=$$!; \
@@ -96,6 +96,10 @@ build/layout/ring.gds: layout/ring.tcl
 
 build/extracted/ring.spice: build/layout/ring.gds netlists
 	signoff extract signoff/ring.toml ring
+
+# the netlist that every bench simulates: each group of parallel fingers as one device with m
+build/extracted/ring_joined.spice: build/extracted/ring.spice rajtik/netlist.py
+	python3 -m rajtik.netlist $< $@
 
 doc/img/ring_layout.png: build/layout/ring.gds doc/layout.py
 	$(PYTHON_EXE) doc/layout.py $< $@

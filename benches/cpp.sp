@@ -47,6 +47,7 @@ xwl2 0 VDD 0 VDD FUP FDN TRIM3 TRIM2 TRIM1 TRIM0 IREF VPROP 0 wl_cpp
 xlpf2 VDD 0 VINT VPROP lpf
 xwlf2 VINT VPROP 0 wl_lpf
 vint VINT 0 {0.5*vdd}
+iprobe 0 VPROP dc 0 ac 1
 
 * converter on the forced-step node, current read in one ring footer unit
 vmidc VMIDC 0 {0.5*vdd}
@@ -186,5 +187,18 @@ let ictl_top_pct = 100 * ($itop_s / $irail_s - 1)
 let ictl_bottom_pct = 100 * (ibottom / $irail_s - 1)
 echo "ictl_top_pct = $&ictl_top_pct"
 echo "ictl_bottom_pct = $&ictl_bottom_pct"
+
+* ripple pole of Rp and C2 with the idle pump and the converter on vprop
+alterparam dvr = 0
+reset
+ac dec 40 10k 1g
+let zprop = mag(v(vprop))
+let rp_kohm = zprop[0] * 1e-3
+let corner = zprop[0] / sqrt(2)
+set corner_s = "$&corner"
+meas ac pole_hz when vm(vprop)=$corner_s fall=1
+let ripple_pole_mhz = pole_hz * 1e-6
+echo "rp_kohm = $&rp_kohm"
+echo "ripple_pole_mhz = $&ripple_pole_mhz"
 .endc
 .end

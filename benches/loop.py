@@ -96,7 +96,7 @@ class Corner:
                 if block in aid:
                     continue
                 if block in DRAWN:
-                    path = ROOT / "build/extracted" / f"{block}.spice"
+                    path = ROOT / "build/extracted" / f"{block}_joined.spice"
                     if not path.exists():
                         raise SystemExit(f"loop: {path} is missing; run make {path.relative_to(ROOT)}")
                 else:

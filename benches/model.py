@@ -335,7 +335,7 @@ def noise_budget(measured, corner, cold, filters, params_dir):
              "# share of the jitter variance, 10 kHz to 25 MHz:"]
     for name in noise.SOURCES:
         lines.append(f"#   {noise.LABELS[name]:24s} {100 * result['shares'][name]:6.2f} %")
-    lines += [f"# noise decks: {measured['deck_seconds'] / 60:.2f} min beside the fit",
+    lines += [f"# noise decks: {measured['deck_seconds'] / 60:.2f} min",
               f"rj_ps = {result['rj_ps']:.3f}", f"fom_db = {result['fom_db']:.2f}"]
     return lines
 
@@ -349,10 +349,6 @@ def main():
     corner = Corner(args.folder)
     started = time.time()
     missing = []
-
-    # the noise budget's transistor decks run beside the fit
-    noise_job = noise.start(corner.folder / "noise")
-    atexit.register(noise.stop, noise_job)
 
     # fit, then one compile of models, logic and testbench
     if args.params:
@@ -392,6 +388,9 @@ def main():
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"model: {error}")
 
+    # the noise budget's transistor decks, after the model so that one process runs at a time
+    noise_job = noise.start(corner.folder / "noise")
+    atexit.register(noise.stop, noise_job)
     try:
         noise_lines = noise_budget(noise.join(noise_job), corner, cold, filters, params_dir)
     except (ValueError, KeyError, OSError) as error:

@@ -5,7 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../netlist/vctl.spice
-.include ../extracted/ring.spice
+.include ../extracted/ring_joined.spice
 .include ../netlist/d2s.spice
 .include ../netlist/div2.spice
 .include ../netlist/obuf.spice
