@@ -95,7 +95,7 @@ build/layout/ring.gds: layout/ring.tcl
 	@test -s $@
 
 build/extracted/ring.spice: build/layout/ring.gds netlists
-	signoff extract signoff/ring.toml ring
+	signoff extract signoff/ring.toml ring -D joined=
 
 # the netlist that every bench simulates: each group of parallel fingers as one device with m
 build/extracted/ring_joined.spice: build/extracted/ring.spice rajtik/netlist.py
