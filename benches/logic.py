@@ -3,7 +3,6 @@
 temperature ramp on each corner's model."""
 
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -12,8 +11,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rajtik.logic_run import (RunError, detect_cycles, failed_checks, figures, latch_count, reached_end,  # noqa: E402
-                              run, tool)
+from rajtik.logic_run import (RunError, child_seconds, detect_cycles, failed_checks, figures,  # noqa: E402
+                              latch_count, reached_end, run, tool)
 
 TOP = "rajtik_logic"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -121,12 +120,21 @@ def main():
     args = parser.parse_args()
     work = folder(args)
 
+    spent = {}
+
+    def timed(name, step, *arguments):
+        start = child_seconds()
+        try:
+            return step(*arguments)
+        finally:
+            spent[name] = child_seconds() - start
+
     try:
         for name in ("iverilog", "vvp", "yosys"):
             tool(name)
-        failures = synthesis(work)
+        failures = timed("synthesis", synthesis, work)
 
-        text = simulate(work, "reset", [*RTL, RESET_BENCH], [], RESET_END, 120)
+        text = timed("reset", simulate, work, "reset", [*RTL, RESET_BENCH], [], RESET_END, 120)
         reset = figures(text, ["failures", "unknown_outputs"])
         failures += reset["failures"]
 
@@ -134,21 +142,21 @@ def main():
         if not (params / "rajtik_params.svh").is_file():
             raise RunError(f"{params / 'rajtik_params.svh'}: not found")
         sources = [*RTL, *model_sources(), LOOP_BENCH]
-        loop_image = compile_image(work, "loop", sources, loop_options(params))
-        runs = {"loop": (loop_image, ["+selftest"] if args.selftest else [])}
+        loop_image = timed("compile", compile_image, work, "loop", sources, loop_options(params))
+        runs = [("loop", loop_image, ["+selftest"] if args.selftest else [])]
         for corner, corner_params, divide in RAMPS:
             image = loop_image
             if corner_params is not None:
                 if not (corner_params / "rajtik_params.svh").is_file():
                     raise RunError(f"{corner_params / 'rajtik_params.svh'}: not found")
-                image = compile_image(work, f"ramp_{corner}", sources, loop_options(corner_params))
-            runs[f"ramp_{corner}"] = (image, [f"+ramp={divide}"])
+                image = timed(f"compile_{corner}", compile_image, work, f"ramp_{corner}", sources,
+                              loop_options(corner_params))
+            runs.append((f"ramp_{corner}", image, [f"+ramp={divide}"]))
 
-        # the four runs are independent, so they share the wall time
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-            jobs = {name: pool.submit(execute, work, name, image, LOOP_END, 900, plusargs)
-                    for name, (image, plusargs) in runs.items()}
-            texts = {name: job.result() for name, job in jobs.items()}
+        # one simulation at a time, as sign-off counts the bench as one core
+        texts = {}
+        for name, image, plusargs in runs:
+            texts[name] = timed(name, execute, work, name, image, LOOP_END, 900, plusargs)
 
         false_flags = 0
         for name, text in texts.items():
@@ -160,6 +168,7 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
+    print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent.items()))
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"monitor_detect_cycles = {detect}")

@@ -606,28 +606,24 @@ module tb;
 
   logic [COPIES-1:0] copy_run = '0;
   logic              copy_clear = 1'b0;
+  bit                copy_clock_on = 1'b0;
+  logic              copy_clock;
   logic [COPIES-1:0] copy_far;
   logic [COPIES-1:0] copy_flag;
   logic [15:0]       copy_count [COPIES];
   logic [7:0]        copy_timer [COPIES];
 
+  // the copies are clocked only in the monitor cases, so the other cases and the ramps skip them
+  assign copy_clock = ref_clk & copy_clock_on;
+
   for (genvar k = 0; k < COPIES; k++) begin : copies
     rajtik_monitor #(.COUNT_WIDTH(10)) monitor (
-      .clk(ref_clk), .rst_n(calibration.ref_rst_n), .run(copy_run[k]), .mode(div),
+      .clk(copy_clock), .rst_n(calibration.ref_rst_n), .run(copy_run[k]), .mode(div),
       .tap_count(calibration.tap_count), .clear(copy_clear), .far(copy_far[k]), .flag(copy_flag[k]),
       .count(copy_count[k])
     );
     assign copy_timer[k] = monitor.timer;
   end
-
-  task automatic start_copies;
-    copy_run = '0;
-    wait_window_start;
-    for (int k = 0; k < COPIES; k++) begin
-      copy_run[k] = 1'b1;
-      repeat (8) next_cycle;
-    end
-  endtask
 
   task automatic clear_flags;
     write_register(STATUS, 8'h22);
@@ -689,14 +685,27 @@ module tb;
     repeat (2 * WINDOW) next_cycle;
   endtask
 
-  // a locked loop for four windows, then the error of either sign
+  // a locked loop for four windows, with the copies started during them, then the error of
+  // either sign
   task automatic monitor_cases(input integer n, input integer phase);
     string what;
     integer value;
     what = $sformatf("monitor, N = %0d", n);
+
+    // The clock is let through while REF is low, so it gets no extra edge, and every copy takes
+    // the TAP count at least once with run low before it starts to sum.
+    @(negedge ref_clk);
+    copy_clock_on = 1'b1;
+    copy_run = '0;
     wait_window_start;
     start_watch;
-    repeat (4 * WINDOW) next_cycle;
+    fork
+      repeat (4 * WINDOW) next_cycle;
+      for (int k = 0; k < COPIES; k++) begin
+        copy_run[k] = 1'b1;
+        repeat (8) next_cycle;
+      end
+    join
     flag_watch = 1'b0;
     read_monitor_count(value);
     $display("%s: %0d windows locked, counts %0d to %0d, MON_COUNT %0d", what, watched_windows, lowest_count,
@@ -706,7 +715,6 @@ module tb;
     check(mon_flag === 1'b0 && lock === 1'b1 && loss_of_lock === 1'b0,
           $sformatf("%s: no flag on the locked loop", what));
 
-    start_copies;
     monitor_onset(n, 1, phase);
     monitor_onset(n, -1, phase + 16);
     copy_run = '0;
@@ -715,6 +723,7 @@ module tb;
     clear_flags;
     wait_state(S_LOCKED, 500, $sformatf("%s: lock again", what));
     expect_register(STATUS, with_trim_fail(8'h01), $sformatf("%s: MON_FLAG and LOSS_OF_LOCK cleared", what));
+    copy_clock_on = 1'b0;
   endtask
 
   // cold start at -40 C, then 165 C in 200 us each way in 2000 steps, as in the model bench

@@ -32,3 +32,9 @@ export POST_CTS_TCL = $(RAJTIK_FLOW)post_cts.tcl
 # routing
 export FASTROUTE_TCL = $(RAJTIK_FLOW)fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# reports, with no metrics and no IR drop analysis
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+export POST_FINAL_REPORT_TCL = $(RAJTIK_FLOW)final_report.tcl

@@ -1,2 +1,6 @@
+# the detailed router's rework is nearly all on Metal2 at the cell pins, so
+# long vertical runs are pushed up to Metal4
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_global_routing_layer_adjustment Metal2 0.8
+set_global_routing_layer_adjustment Metal3 0.5
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -31,6 +31,35 @@ module cpi (
   integer assert_failures = 0;
   logic outside = 1'b0;
 
+  // parameters at the present temperature, kept until it changes, as update runs at every filter step
+  real parameter_temp = 1.0e9;
+  real up_k [0:4];
+  real down_k [0:4];
+  real trim0_ratio;
+  real trim15_ratio;
+  real pulse_gain;
+  real preset_tau_s;
+
+  task retime;
+    if (tb.env.temp_c != parameter_temp) begin
+      parameter_temp = tb.env.temp_c;
+      up_k[0] = `TQ(CPI_UP_A_K0);
+      up_k[1] = `TQ(CPI_UP_A_K1);
+      up_k[2] = `TQ(CPI_UP_A_K2);
+      up_k[3] = `TQ(CPI_UP_A_K3);
+      up_k[4] = `TQ(CPI_UP_A_K4);
+      down_k[0] = `TQ(CPI_DN_A_K0);
+      down_k[1] = `TQ(CPI_DN_A_K1);
+      down_k[2] = `TQ(CPI_DN_A_K2);
+      down_k[3] = `TQ(CPI_DN_A_K3);
+      down_k[4] = `TQ(CPI_DN_A_K4);
+      trim0_ratio = `TQ(CPI_TRIM0_RATIO);
+      trim15_ratio = `TQ(CPI_TRIM15_RATIO);
+      pulse_gain = `TQ(CPI_PULSE_GAIN);
+      preset_tau_s = `TQ(CPI_PRESET_TAU_S);
+    end
+  endtask
+
   initial begin
     IINT = 0.0;
     GINT = 0.0;
@@ -60,16 +89,14 @@ module cpi (
   endfunction
 
   function automatic real up_current(input real fraction);
-    up_current = window_current(fraction, `TQ(CPI_UP_A_K0), `TQ(CPI_UP_A_K1), `TQ(CPI_UP_A_K2),
-                                `TQ(CPI_UP_A_K3), `TQ(CPI_UP_A_K4));
+    up_current = window_current(fraction, up_k[0], up_k[1], up_k[2], up_k[3], up_k[4]);
     // the up source loses its headroom between the window's top and VDD
     if (fraction > 0.70)
       up_current = up_current * clip((1.0 - fraction) / 0.30, 0.0, 1.0);
   endfunction
 
   function automatic real down_current(input real fraction);
-    down_current = window_current(fraction, `TQ(CPI_DN_A_K0), `TQ(CPI_DN_A_K1), `TQ(CPI_DN_A_K2),
-                                  `TQ(CPI_DN_A_K3), `TQ(CPI_DN_A_K4));
+    down_current = window_current(fraction, down_k[0], down_k[1], down_k[2], down_k[3], down_k[4]);
     if (fraction < 0.30)
       down_current = down_current * clip(fraction / 0.30, 0.0, 1.0);
   endfunction
@@ -78,16 +105,17 @@ module cpi (
     real fraction;
     real scale;
     integer code;
+    retime;
     fraction = (VINT - VSS) / FIT_VDD;
     code = {TRIM3, TRIM2, TRIM1, TRIM0};
-    scale = IREF / FIT_IREF_A * trim_scale(code, `TQ(CPI_TRIM0_RATIO), `TQ(CPI_TRIM15_RATIO));
+    scale = IREF / FIT_IREF_A * trim_scale(code, trim0_ratio, trim15_ratio);
     IINT = 0.0;
     // detector pulses deliver less charge than the static current times their width
     if (HOLD === 1'b0 && IREF > 0.0) begin
       if (UP === 1'b1)
-        IINT = IINT + `TQ(CPI_PULSE_GAIN) * scale * up_current(fraction);
+        IINT = IINT + pulse_gain * scale * up_current(fraction);
       if (DN === 1'b1)
-        IINT = IINT - `TQ(CPI_PULSE_GAIN) * scale * down_current(fraction);
+        IINT = IINT - pulse_gain * scale * down_current(fraction);
     end
 
     // preset through the ladder tap, with the fitted settling time constant
@@ -100,7 +128,7 @@ module cpi (
     if ({PRESET1, PRESET0} == 2'b00 || ((^{PRESET1, PRESET0}) === 1'bx) || VDD <= 0.0)
       GINT = 0.0;
     else
-      GINT = LPF_C1_F / `TQ(CPI_PRESET_TAU_S);
+      GINT = LPF_C1_F / preset_tau_s;
   endtask
 
   always @(UP or DN or HOLD or PRESET1 or PRESET0 or TRIM3 or TRIM2 or TRIM1 or TRIM0 or IREF

@@ -24,6 +24,33 @@ module cpp (
   integer assert_failures = 0;
   logic outside = 1'b0;
 
+  // parameters at the present temperature, kept until it changes, as update runs at every filter step
+  real parameter_temp = 1.0e9;
+  real trim0_ratio;
+  real trim15_ratio;
+  real pulse_gain;
+  real up_low;
+  real up_mid;
+  real up_high;
+  real down_low;
+  real down_mid;
+  real down_high;
+
+  task retime;
+    if (tb.env.temp_c != parameter_temp) begin
+      parameter_temp = tb.env.temp_c;
+      trim0_ratio = `TQ(CPP_TRIM0_RATIO);
+      trim15_ratio = `TQ(CPP_TRIM15_RATIO);
+      pulse_gain = `TQ(CPP_PULSE_GAIN);
+      up_low = `TQ(CPP_UP_A_LOW);
+      up_mid = `TQ(CPP_UP_A_MID);
+      up_high = `TQ(CPP_UP_A_HIGH);
+      down_low = `TQ(CPP_DN_A_LOW);
+      down_mid = `TQ(CPP_DN_A_MID);
+      down_high = `TQ(CPP_DN_A_HIGH);
+    end
+  endtask
+
   initial IPROP = 0.0;
 
   // current at trim 6 and the bench reference, over vmid -0.3 V to +0.3 V
@@ -51,24 +78,25 @@ module cpp (
     real up_drive;
     real down_drive;
     integer code;
+    retime;
     offset = VPROP - VSS - 0.5 * FIT_VDD;
     code = {TRIM3, TRIM2, TRIM1, TRIM0};
-    scale = IREF / FIT_IREF_A * trim_scale(code, `TQ(CPP_TRIM0_RATIO), `TQ(CPP_TRIM15_RATIO));
+    scale = IREF / FIT_IREF_A * trim_scale(code, trim0_ratio, trim15_ratio);
     IPROP = 0.0;
     if (IREF > 0.0) begin
       // Detector pulses deliver less charge than the static current over their width, while
       // the forced steps are static. Beyond the compliance range the sources fade toward the rails.
-      up_drive = FUP === 1'b1 ? 1.0 : (UP === 1'b1 ? `TQ(CPP_PULSE_GAIN) : 0.0);
-      down_drive = FDN === 1'b1 ? 1.0 : (DN === 1'b1 ? `TQ(CPP_PULSE_GAIN) : 0.0);
+      up_drive = FUP === 1'b1 ? 1.0 : (UP === 1'b1 ? pulse_gain : 0.0);
+      down_drive = FDN === 1'b1 ? 1.0 : (DN === 1'b1 ? pulse_gain : 0.0);
       if (up_drive > 0.0) begin
         headroom = clip((VDD - VPROP) / (0.5 * FIT_VDD - 0.3), 0.0, 1.0);
         IPROP = IPROP + up_drive * scale * headroom
-                * compliance_current(offset, `TQ(CPP_UP_A_LOW), `TQ(CPP_UP_A_MID), `TQ(CPP_UP_A_HIGH));
+                * compliance_current(offset, up_low, up_mid, up_high);
       end
       if (down_drive > 0.0) begin
         headroom = clip((VPROP - VSS) / (0.5 * FIT_VDD - 0.3), 0.0, 1.0);
         IPROP = IPROP - down_drive * scale * headroom
-                * compliance_current(offset, `TQ(CPP_DN_A_LOW), `TQ(CPP_DN_A_MID), `TQ(CPP_DN_A_HIGH));
+                * compliance_current(offset, down_low, down_mid, down_high);
       end
     end
   endtask

@@ -35,29 +35,38 @@ module lpf (
   real proportional_current = 0.0;
   real next_step_ps = REFRESH_MAX_PS;
 
+  // parameters at the present temperature, taken again whenever it has changed
+  real parameter_temp = 1.0e9;
+  real c2;
+  real rp;
+  real rest_fraction;
+
+  task retime;
+    if (tb.env.temp_c != parameter_temp) begin
+      parameter_temp = tb.env.temp_c;
+      c2 = `TQ(LPF_C2_F);
+      rp = `TQ(LPF_RP_OHM);
+      rest_fraction = `TQ(LPF_VREST_FRAC);
+    end
+  endtask
+
   function automatic real rest_voltage;
-    rest_voltage = VSS + `TQ(LPF_VREST_FRAC) * (VDD - VSS);
+    rest_voltage = VSS + rest_fraction * (VDD - VSS);
   endfunction
 
   // advance both nodes to now with the currents that held since the last update
   task advance;
     real dt;
-    real c1;
-    real c2;
-    real rp;
-    real settle;
     real final_value;
+    retime;
     dt = ($realtime - last_update) * 1.0e-12;
     last_update = $realtime;
-    c1 = LPF_C1_F;
-    c2 = `TQ(LPF_C2_F);
-    rp = `TQ(LPF_RP_OHM);
     if (dt > 0.0) begin
       if (preset_conductance > 0.0) begin
         final_value = preset_voltage + integral_current / preset_conductance;
-        vint_state = final_value + (vint_state - final_value) * $exp(-dt * preset_conductance / c1);
+        vint_state = final_value + (vint_state - final_value) * $exp(-dt * preset_conductance / LPF_C1_F);
       end else begin
-        vint_state = vint_state + integral_current * dt / c1;
+        vint_state = vint_state + integral_current * dt / LPF_C1_F;
       end
       final_value = rest_voltage() + proportional_current * rp;
       vprop_state = final_value + (vprop_state - final_value) * $exp(-dt / (rp * c2));
@@ -68,10 +77,11 @@ module lpf (
     real vint_rate;
     real vprop_rate;
     real fastest;
+    retime;
     VINT = vint_state;
     VPROP = vprop_state;
     vint_rate = (integral_current + preset_conductance * (preset_voltage - vint_state)) / LPF_C1_F;
-    vprop_rate = (proportional_current - (vprop_state - rest_voltage()) / `TQ(LPF_RP_OHM)) / `TQ(LPF_C2_F);
+    vprop_rate = (proportional_current - (vprop_state - rest_voltage()) / rp) / c2;
     fastest = vint_rate < 0.0 ? -vint_rate : vint_rate;
     if (vprop_rate > fastest || -vprop_rate > fastest)
       fastest = vprop_rate < 0.0 ? -vprop_rate : vprop_rate;

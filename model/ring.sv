@@ -89,97 +89,109 @@ module ring (
     delay_ps = seconds_to_ps(`TQ(RING_DELAY_S));
     pole_first = `TQ(RING_POLE1_S);
     pole_second = `TQ(RING_POLE2_S);
-    // equal time constants would divide by zero in poles_to
+    // equal time constants would divide by zero in advance_control
     if (pole_second > 0.999 * pole_first && pole_second < 1.001 * pole_first)
       pole_second = 1.001 * pole_first;
   endtask
 
-  // cubic Hermite segment between two knots with fitted slopes
-  function automatic real hermite(input real x, input real x0, input real x1, input real y0,
-                                  input real y1, input real m0, input real m1);
+  // Bands between the fitted curves of bands 0, 3 and 7 take a linear blend of them. The
+  // Hermite segments are written out here, as this runs at every change of the control.
+  function automatic real table_hz(input integer band, input real vint_fraction, input real vprop_fraction);
+    integer k;
+    integer lower;
+    integer upper;
+    real weight;
+    real x;
     real h;
     real s;
-    h = x1 - x0;
-    s = (x - x0) / h;
-    hermite = (2.0 * s * s * s - 3.0 * s * s + 1.0) * y0 + (s * s * s - 2.0 * s * s + s) * h * m0
-            + (-2.0 * s * s * s + 3.0 * s * s) * y1 + (s * s * s - s * s) * h * m1;
-  endfunction
+    real lower_shape;
+    real upper_shape;
+    real shape;
+    real gain;
+    real push;
+    if (band <= 3) begin
+      weight = band / 3.0;
+      lower = 0;
+    end else begin
+      weight = (band - 3) / 4.0;
+      lower = 1;
+    end
 
-  function automatic real vint_curve(input integer curve, input real fraction);
-    integer k;
-    integer base;
-    real x;
-    base = curve * VINT_KNOTS;
-    x = clip(fraction, vint_knot[0], vint_knot[VINT_KNOTS-1]);
+    x = vint_fraction < vint_knot[0] ? vint_knot[0]
+      : (vint_fraction > vint_knot[VINT_KNOTS-1] ? vint_knot[VINT_KNOTS-1] : vint_fraction);
     k = 0;
     while (k < VINT_KNOTS - 2 && x > vint_knot[k+1])
       k = k + 1;
-    vint_curve = hermite(x, vint_knot[k], vint_knot[k+1], vint_value[base+k], vint_value[base+k+1],
-                         vint_slope[base+k], vint_slope[base+k+1]);
-  endfunction
+    h = vint_knot[k+1] - vint_knot[k];
+    s = (x - vint_knot[k]) / h;
+    lower = lower * VINT_KNOTS + k;
+    upper = lower + VINT_KNOTS;
+    lower_shape = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vint_value[lower]
+                + (s * s * s - 2.0 * s * s + s) * h * vint_slope[lower]
+                + (-2.0 * s * s * s + 3.0 * s * s) * vint_value[lower+1]
+                + (s * s * s - s * s) * h * vint_slope[lower+1];
+    upper_shape = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vint_value[upper]
+                + (s * s * s - 2.0 * s * s + s) * h * vint_slope[upper]
+                + (-2.0 * s * s * s + 3.0 * s * s) * vint_value[upper+1]
+                + (s * s * s - s * s) * h * vint_slope[upper+1];
 
-  function automatic real vprop_curve(input real fraction);
-    integer k;
-    real x;
-    x = clip(fraction, vprop_knot[0], vprop_knot[VPROP_KNOTS-1]);
+    x = vprop_fraction < vprop_knot[0] ? vprop_knot[0]
+      : (vprop_fraction > vprop_knot[VPROP_KNOTS-1] ? vprop_knot[VPROP_KNOTS-1] : vprop_fraction);
     k = 0;
     while (k < VPROP_KNOTS - 2 && x > vprop_knot[k+1])
       k = k + 1;
-    vprop_curve = hermite(x, vprop_knot[k], vprop_knot[k+1], vprop_value[k], vprop_value[k+1],
-                          vprop_slope[k], vprop_slope[k+1]);
-  endfunction
+    h = vprop_knot[k+1] - vprop_knot[k];
+    s = (x - vprop_knot[k]) / h;
+    push = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vprop_value[k] + (s * s * s - 2.0 * s * s + s) * h * vprop_slope[k]
+         + (-2.0 * s * s * s + 3.0 * s * s) * vprop_value[k+1] + (s * s * s - s * s) * h * vprop_slope[k+1];
 
-  // bands between the fitted curves of bands 0, 3 and 7 take a linear blend of them
-  function automatic real table_hz(input integer band, input real vint_fraction, input real vprop_fraction);
-    real weight;
-    real shape;
-    real gain;
-    if (band <= 3) begin
-      weight = band / 3.0;
-      shape = (1.0 - weight) * vint_curve(0, vint_fraction) + weight * vint_curve(1, vint_fraction);
+    shape = (1.0 - weight) * lower_shape + weight * upper_shape;
+    if (band <= 3)
       gain = (1.0 - weight) * kvp_band[0] + weight * kvp_band[1];
-    end else begin
-      weight = (band - 3) / 4.0;
-      shape = (1.0 - weight) * vint_curve(1, vint_fraction) + weight * vint_curve(2, vint_fraction);
+    else
       gain = (1.0 - weight) * kvp_band[1] + weight * kvp_band[2];
-    end
-    table_hz = band_mid_hz[band] * (shape + tb.env.kvp_scale * gain * vprop_curve(vprop_fraction));
+    table_hz = band_mid_hz[band] * (shape + tb.env.kvp_scale * gain * push);
   endfunction
 
-  // advance both poles to a time, for a target that held since the last call
-  task poles_to(input realtime moment);
+  // The poles take each queued target exactly when its delay has passed, and are then
+  // advanced to now. Both poles are solved exactly for a target that holds over each interval.
+  task advance_control;
+    realtime now;
+    realtime moment;
+    integer oldest;
+    logic due;
     real dt;
     real first_decay;
     real second_decay;
     real start_first;
     real start_second;
-    dt = (moment - control_time) * 1.0e-12;
-    control_time = moment;
-    if (dt > 0.0) begin
-      start_first = control_first - control_target;
-      start_second = control_second - control_target;
-      first_decay = $exp(-dt / pole_first);
-      second_decay = $exp(-dt / pole_second);
-      control_first = control_target + start_first * first_decay;
-      control_second = control_target + start_second * second_decay
-                     + start_first * pole_first / (pole_first - pole_second) * (first_decay - second_decay);
-    end
+    now = $realtime;
+    do begin
+      oldest = (queue_head - queue_count + QUEUE) % QUEUE;
+      due = queue_count > 0 && queue_time[oldest] + delay_ps <= now;
+      moment = due ? queue_time[oldest] + delay_ps : now;
+      dt = (moment - control_time) * 1.0e-12;
+      control_time = moment;
+      if (dt > 0.0) begin
+        start_first = control_first - control_target;
+        start_second = control_second - control_target;
+        first_decay = $exp(-dt / pole_first);
+        second_decay = $exp(-dt / pole_second);
+        control_first = control_target + start_first * first_decay;
+        control_second = control_target + start_second * second_decay
+                       + start_first * pole_first / (pole_first - pole_second) * (first_decay - second_decay);
+      end
+      if (due) begin
+        control_target = queue_target[oldest];
+        queue_count = queue_count - 1;
+      end
+    end while (due);
   endtask
 
-  // the poles take each queued target exactly when its delay has passed
-  task advance_control;
-    while (queue_count > 0 && queue_time[(queue_head - queue_count + QUEUE) % QUEUE] + delay_ps <= $realtime) begin
-      poles_to(queue_time[(queue_head - queue_count + QUEUE) % QUEUE] + delay_ps);
-      control_target = queue_target[(queue_head - queue_count + QUEUE) % QUEUE];
-      queue_count = queue_count - 1;
-    end
-    poles_to($realtime);
-  endtask
-
+  // Called only from lookup, after advance_control, so the poles are already at now. A full
+  // queue hands its oldest target to the poles early rather than drop it.
   task enqueue(input real target);
-    // a full queue hands its oldest target to the poles early rather than drop it
     if (queue_count == QUEUE) begin
-      poles_to($realtime);
       control_target = queue_target[(queue_head - queue_count + QUEUE) % QUEUE];
       queue_count = queue_count - 1;
     end
@@ -235,14 +247,6 @@ module ring (
     end
   endtask
 
-  // between input changes only the converter's poles move
-  task step_lookup;
-    if (freq_hz > 0.0) begin
-      advance_control;
-      freq_hz = band_mid_hz[current_band] * control_second * anchor_scale * tb.env.f_scale;
-    end
-  endtask
-
   // scale the table so that the present band gives frequency at vint, vprop at vmid
   task anchor(input real frequency, input real vint);
     anchor_scale = frequency / table_hz(band_code(), vint / FIT_VDD, 0.0);
@@ -265,7 +269,13 @@ module ring (
   always begin : oscillate
     if (freq_hz > 0.0) begin
       #(1.0e12 / (8.0 * freq_hz));
-      step_lookup;
+
+      // between input changes only the converter's poles move
+      if (freq_hz > 0.0) begin
+        advance_control;
+        freq_hz = band_mid_hz[current_band] * control_second * anchor_scale * tb.env.f_scale;
+      end
+
       if (stage < 4)
         phases[stage] = 1'b1;
       else

@@ -1,5 +1,6 @@
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 
@@ -28,6 +29,12 @@ def run(command, folder, log_name, timeout):
     text = result.stdout + result.stderr
     (pathlib.Path(folder) / log_name).write_text(text)
     return result.returncode, text
+
+
+def child_seconds():
+    """User and system time of every child process that has ended and been waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def figures(text, names):

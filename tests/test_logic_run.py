@@ -3,7 +3,8 @@ import sys
 
 import pytest
 
-from rajtik.logic_run import RunError, detect_cycles, failed_checks, figures, latch_count, reached_end, run, tool
+from rajtik.logic_run import (RunError, child_seconds, detect_cycles, failed_checks, figures, latch_count, reached_end,
+                              run, tool)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -80,6 +81,19 @@ def test_run_keeps_log_and_times_out(tmp_path):
     assert code == 0 and (tmp_path / "a.log").read_text() == text
     with pytest.raises(RunError, match="no end"):
         run([sys.executable, "-c", "import time; time.sleep(5)"], tmp_path, "b.log", 0.5)
+
+
+def test_child_seconds_count_a_finished_run(tmp_path):
+    start = child_seconds()
+    run([sys.executable, "-c", "sum(range(3_000_000))"], tmp_path, "busy.log", 30)
+    spent = child_seconds() - start
+    assert 0.0 < spent < 30.0
+
+
+def test_child_seconds_leave_out_the_parent():
+    start = child_seconds()
+    sum(range(3_000_000))
+    assert child_seconds() == start
 
 
 def test_latches_in_kit_cells():

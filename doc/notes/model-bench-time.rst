@@ -67,3 +67,10 @@ the clean-clone run of commit 41df735 the fit took 16 to 17 minutes a corner
 and the whole bench 21.8 to 22.8, with two transistor loop runs beside the CI
 run for part of the time. The next attempt is the shorter ring fit named
 above, with fewer points at the outer temperatures.
+
+The ring deck of the fit then ran on the joined netlist of the extracted ring
+(note ci-time), and the noise decks after the Icarus runs rather than beside
+the fit. By hand at typ on one core the bench took 8.5 minutes of wall and CPU
+time against 8.6 minutes of wall and 15.0 of CPU time before (fit 3.3 minutes
+against 6.3, Icarus 2.3, noise decks 2.8 minutes against 6.4). The model's
+per-step work was cut as in note logic-serial-runs, with the same results.

@@ -17,7 +17,13 @@ TAP count, started eight cycles apart, so one onset falls at 32 phases at
 once, and the monitor of the logic is checked against the copy in step with
 it. Icarus cannot index a generate block with a variable, so each copy's
 window timer is brought out on a wire. Six onsets (three modes, two signs)
-give 192 cases, and the testbench takes about 45 s. The three temperature
-ramps keep the model bench's rate, 165 °C in 200 us each way, and take about
+give 192 cases, and the testbench took about 45 s. The three temperature
+ramps keep the model bench's rate, 165 °C in 200 us each way, and took about
 50 s each, so the whole bench took 194 s of CPU time under ``signoff sim``.
-They run beside the testbench, and the wall time was 110 s.
+They ran beside the testbench, and the wall time was 110 s.
+
+The four simulations now run one at a time. The copies are clocked only in
+the monitor cases and start during the watch of the locked loop (note
+logic-serial-runs). The testbench then simulates 408 us in place of 439 us,
+and took 24.7 s of the bench's 122.5 s of CPU time in a run by hand at a load
+average of 8 to 9 on 8 cores.

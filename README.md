@@ -33,7 +33,9 @@ The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes,
 
 `layout/ring.tcl` draws the ring core with Magic (`make build/layout/ring.gds`, written under `build/`). The four stages sit in one row, all in one orientation, with the pmos starving devices under the VDD rail, the nmos starving devices over the VSS rail and the input and cross-coupled pairs between them. Each stage half is one column. The gate tracks vcp, PB2 to PB0 and vcn, NB2 to NB0 run in Metal3 along all four stages, between the starving devices and the pairs, and the band switches with their inverters sit at the left end. The eight phases run in Metal5 over the whole row as side-by-side pairs (P0 N0, P1 N1, P2 N2, P3 N3), with a grounded line outside each outer phase, so every phase carries the same wire whichever stage drives it. At the right end every phase gets dummy gates, so that each carries one d2s input (nmos 0.5 um, pmos 1 um) and one obuf-like input (five fingers, nmos 2.5 um, pmos 5 um), real or dummy. The rails are Metal1 to Metal4 over a row of substrate or well taps. The ring is 115.4 by 27.0 µm (3115 µm²), and its extraction holds 756 fF of wiring capacitance (figures `ring.area_um2` and `ring.wiring_fF` of `signoff run signoff/ring.toml` in the CI run named under Results).
 
-The ring's own configuration (`signoff/ring.toml`) checks it with the kit's KLayout DRC deck, Magic and Netgen LVS and a capacitance-only extraction, and holds the extracted ring to row `ring_top` at every corner and both temperature ends. The planted fault `ring_band_gate_wrong_line` moves the gate stub of the two-unit pmos band segment to the PB2 track, which LVS must catch.
+The ring's own configuration (`signoff/ring.toml`) checks it with the kit's KLayout DRC deck, Magic and Netgen LVS and a capacitance-only extraction, and holds the extracted ring to row `ring_top` at every corner and both temperature ends.
+
+The extraction holds each of the ring's 128 fingers as its own device. `python3 -m rajtik.netlist` joins the parallel fingers of each device into one instance with `m` equal to their count and the mean of their junction areas and perimeters, and writes `build/extracted/ring_joined.spice`, which every bench simulates (the `extracted` key of both configurations). The joined netlist runs the ring's decks 2.4 times faster with the same edges (note ci-time). The planted fault `ring_band_gate_wrong_line` moves the gate stub of the two-unit pmos band segment to the PB2 track, which LVS must catch.
 
 ![ring layout](doc/img/ring_layout.png)
 
@@ -48,7 +50,8 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 | `make netlists` | writes `build/netlist/NAME.spice` for the thirteen leaf cells from `xschem/` |
 | `make build/layout/ring.gds` | draws the ring core with `layout/ring.tcl` in Magic and stops on any Magic DRC error |
 | `make build/extracted/ring.spice` | the ring's extracted netlist, through `signoff extract` |
-| `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 30 minutes on one core with the extracted ring) |
+| `make build/extracted/ring_joined.spice` | the same netlist with its parallel fingers joined, as the benches simulate it |
+| `make loop` | the closed loop at 600 MHz on transistors with the model comparison, typical corner, through `signoff sim` (about 10 to 16 minutes on one core with the extracted ring) |
 | `make loop-modes` | the transistor loop at N = 8 and N = 10, typical corner, outside CI |
 | `make test` | the Python tests (`python3 -m pytest -q tests`), which also compile the models in Icarus |
 | `make signoff` | `signoff run signoff/rajtik.toml`, every bench at every corner |
@@ -78,11 +81,11 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 
 ## Loop bench
 
-`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at the target. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 0.96 µs, with the comparators clocked at REF/8. The method is trap with 50 steps an oscillator cycle. The phase and frequency errors are taken from the last ten reference cycles, and the spur from the last three periods of REF/8 (480 ns). At the fast corner the loop is still settling in that window, so the spur there reads a few dB high (note loop-settle-length). The phase error at every REF edge is written to `phase_error.dat`. The bench then fits the model at the corner's temperature, starts it from the same band, vint, vprop, TRIM and FB phase with its tuning table anchored to the measured open-loop frequency, applies the same step, and prints the largest difference of the two phase-error sequences as a share of the step. `--divide 8` or `--divide 10` runs the other modes. Run by hand (`make loop-run`, `make loop-modes`), it takes the typical corner, the schematics from `build/netlist/` and the drawn ring's extraction from `build/extracted/`.
+`benches/loop.py` runs as the command bench `loop`. Short open-loop runs of the oscillator and its loads (the same netlist, with the detector, counter and comparators left out) search the band at vmid as the logic does, and a second run gives the slope that places vint at the target. A run of the whole deck from those presets then finds the phase of FB, and the closed-loop run enables the detector with REF exactly 1 ns late and runs for 0.96 µs, with the comparators clocked at REF/8. The method is trap with 50 steps an oscillator cycle. The phase and frequency errors are taken from the last ten reference cycles, and the spur from the last three periods of REF/8 (480 ns). At the fast corner the loop is still settling in that window, so the spur there reads a few dB high (note loop-settle-length). The phase error at every REF edge is written to `phase_error.dat`. The bench then fits the model at the corner's temperature, starts it from the same band, vint, vprop, TRIM and FB phase with its tuning table anchored to the measured open-loop frequency, applies the same step, and prints the largest difference of the two phase-error sequences as a share of the step. `--divide 8` or `--divide 10` runs the other modes. Run by hand (`make loop-run`, `make loop-modes`), it takes the typical corner, the schematics from `build/netlist/` and the drawn ring's joined extraction, `build/extracted/ring_joined.spice`.
 
 ## Model bench
 
-`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled). Beside the fit, the noise budget (`rajtik/noise.py`) runs its transistor decks at the corner: a transient of the ring at 600 MHz with 38 small charge kicks (32 of 1 fC spread over the cycle and six repeats at half charge and on the other output) for the impulse sensitivity, `.noise` of the ring at 32 bias points over a cycle, and `.noise` of the converter, the bias, the filter and both pumps. It carries every source through the fitted loop at N = 12 and prints `rj_ps` and `fom_db`, both estimates (note noise-budget).
+`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled). After the model runs, the noise budget (`rajtik/noise.py`) runs its transistor decks at the corner, one at a time: a transient of the ring at 600 MHz with 38 small charge kicks (32 of 1 fC spread over the cycle and six repeats at half charge and on the other output) for the impulse sensitivity, `.noise` of the ring at 32 bias points over a cycle, and `.noise` of the converter, the bias, the filter and both pumps. It carries every source through the fitted loop at N = 12 and prints `rj_ps` and `fom_db`, both estimates (note noise-budget).
 
 ## References
 
