@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan's own figures summed to 225 CPU-minutes and a 25-minute transistor loop.
      - medium
      - The transistor loop runs 1.5 us from a 1 ns phase error and starts from the preset search.
-     - The bench times of the clean-clone CI run named in the README (commit 41df735, on the extracted ring, with two transistor loop runs beside it for part of the time): the loop bench 31.1 to 37.1 minutes a corner with the model comparison and the model bench 21.8 to 22.8, over their budgets of 25 and 10, both in ``signoff/pending`` (ci_time, model_bench_time). Before the ring was drawn the loop bench took 17.0 to 21.2 minutes and the model bench 9.7 to 11.9. The logic bench takes about 30 seconds.
+     - The bench times of the clean-clone CI runs in the datasheet's section Sign-off run. In the run of commit c070e0c alone the loop bench took 16.5 to 19.4 minutes a corner with the model comparison and the model bench 14.5 to 15.1, against half their time-outs (20 and 15), and the whole run 26.5 minutes and 173 CPU-minutes against 45 and 150. The model bench at fast, the logic bench and the CPU time stay in ``signoff/pending`` (model_bench_time, logic_bench_time, ci_time; note ci-time).
    * - R-1
      - Every stage can settle at P = N with the stages at 1, 0, 1, 0, because four inversions are even. Only the cross-coupled pair breaks it, and its pull falls behind the starved current in the high bands.
      - high
@@ -126,7 +126,7 @@ The plan of the sequencer, the band search, the trim and the model (now ``doc/ca
      - Fits at three temperatures with one run a block and a temperature cost 11 CPU-minutes a corner, outside the model bench's budget.
      - medium
      - Each block's three temperatures run in one ngspice process.
-     - the fit's time in the model bench's log. On the extracted ring the fit took 16 to 17 minutes a corner and the model bench 21.8 to 22.8 in the CI run of commit 41df735 (9.7 to 11.9 before the ring was drawn), against 10, which stands in ``signoff/pending`` (model_bench_time, notes model-bench-time and model-fit-ring-window).
+     - the fit's time in the model bench's log. With the drawn ring's fingers joined the fit took 5.9 to 6.2 minutes a corner and the model bench 14.5 to 15.1 in the clean-clone CI run of commit c070e0c, against half of its 30-minute time-out (model_bench_time in ``signoff/pending`` while the fast corner is over it; notes model-bench-time, model-fit-ring-window and ci-time).
    * - C-10
      - The forced ±70 mV step is a chord of the proportional pair's curve, 5 to 16% below its slope, so fc ends that much high after trim.
      - low

@@ -75,7 +75,10 @@ Changes
   until the temperature changes, and the ring evaluates its table in one
   function and advances its poles in one task. The model gives the same
   results to the last bit (below), and its runs take 22% less CPU time.
-- The flow bench (note flow-bench-time).
+- The flow's global router holds back Metal2 and Metal3, so that the detailed
+  router leaves fewer violations to route again, and the flow skips the
+  metrics reports and the IR drop analysis that the bench never reads (note
+  flow-bench-time).
 
 Results at typ, before and after
 --------------------------------
@@ -139,7 +142,67 @@ joined and on the separate fingers (bandwidth 2.057 to 2.197 MHz, peaking
 63.484 ps against 63.488, figure of merit -129.76 dB), except that the cold
 start at N = 12 and -40 °C trimmed to code 4 instead of 5, which moved its
 bandwidth from 2.216 to 2.095 MHz and its peaking from 0.852 to 0.881 dB.
-That trim lies on a code boundary. The model's new code gave the same 71
-figures and the same log of every Icarus run as the model before it, on the
-same fitted parameters (model bench at typ, by hand), and the logic bench
-printed the same 216 lines and the same ramp results.
+That trim lies on a code boundary.
+
+The model's new code was checked against the model before it on the same
+fitted parameters: two by-hand runs of the model bench at typ side by side,
+one with each model, printed the same figures and the same log lines apart
+from run times, and the 36 logs of their Icarus runs were equal byte for byte.
+The Icarus part took 3.46 minutes against 4.70 on that busy machine. The
+logic bench printed the same 216 lines and the same ramp results with either
+model.
+
+Clean-clone runs
+----------------
+
+Each run below is ``.ci/run`` in a fresh clone with an empty HOME, timed by
+``/usr/bin/time -v``. The bench times are those that each bench prints. The
+logic bench's is its CPU time, the others' their wall time, on the one core
+that sign-off gives each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 16 16 8 10 10
+
+   * - Run
+     - Wall (min)
+     - CPU (min)
+     - loop typ, slow, fast (min)
+     - model typ, slow, fast (min)
+     - flow (min)
+     - logic (CPU s)
+     - faults (s)
+   * - 6ad4bbe, alone, before
+     - 81
+     -
+     - 32.9 to 37.4
+     - 24.2 to 24.9
+     - 13.4
+     -
+     - 1890
+   * - c070e0c, alone
+     - 26.5
+     - 173
+     - 18.0, 16.5, 19.4
+     - 14.7, 14.5, 15.1
+     - 7.1
+     - 160
+     - 159
+   * - RUN2_ROW
+
+The run of commit c070e0c met the wall time with room, and the flow and loop
+benches met their halves of the time-out (the loop bench at fast only just).
+The model bench took 14.5 to 15.1 minutes a corner against 15, the logic
+bench 160 s of CPU time against 120, and the whole run 173 CPU-minutes
+against 150.
+
+This machine is slower than the one of the landed runs: the logic bench with
+its runs one at a time took 122.5 s of CPU time there by hand at a load
+average of 8 to 9 (note logic-serial-runs) and 168 s here with two flow runs
+beside it. Eight copies of one ramp of the logic bench run side by
+side here took 38 to 42 s each and one alone 40 s, so Icarus runs do not slow
+each other down. A CI run with sign-off limited to four benches at once (``-j 4``) was
+tried to see whether ngspice runs slow each other down: its search, slope
+and phase runs took 21 to 34 s and 55 to 68 s, no less than 19 to 26 s and 42
+to 55 s with eight at once, so the run was stopped after 19 minutes and CI
+keeps the machine's own count.

@@ -27,7 +27,7 @@ The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brin
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit 6ad4bbe, except the few that it names as by-hand runs. That run took 81 minutes on 8 cores with an empty HOME. In that run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (91 of 92 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by `peaking` (5.4 to 8.3 dB) and the ring's layout fault by LVS.
+The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit c070e0c, except the few that it names as by-hand runs. That run took 26.5 minutes and 173 CPU-minutes on 8 cores with an empty HOME, and a second one beside a 4-core job took RUN2_WALL minutes and RUN2_CPU CPU-minutes (datasheet, section Sign-off run). In the first run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (92 of 93 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by the pump bench's `lpf_ripple_pole` (0.77 to 1.18 MHz against 6 to 15 MHz) and the ring's layout fault by LVS.
 
 ## Drawn ring
 
