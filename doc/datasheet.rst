@@ -496,51 +496,73 @@ Out of reach
 
 Random jitter is the one binding row that the design misses. The noise budget gives 69.4 ps at slow, 63.5 ps at typ and 59.2 ps at fast against 15 ps, and the converter vctl, whose device noise referred to vint is 270 nV/√Hz at 1 MHz, gives 97% of it. The loop's bandwidth of about 2.2 MHz leaves that noise unsuppressed where it peaks. Three changes of the converter were simulated at slow with the same budget, in by-hand runs of its noise decks and its vctl and osc benches (note noise-converter-attempts): devices twice as long and wide at the same currents gave 64.7 ps, twice the current in the signal path 51.7 ps and source-degenerated mirrors on top of that 48.4 ps, and the last two draw more than the converter's 0.4 mW. Each step gained 0.6 to 2 dB against the 15 dB still needed, so this converter can't meet the row within its power. The stretch row for the oscillator's figure of merit is missed for the same reason (-130.0 dB at slow against -140 dB), while the ring alone reaches -153 dB.
 
-Two run times stay over their budgets, and the whole run over its CPU time (section Sign-off run). These rows stand in the pending list of the sign-off configuration, as do the parts of the plan's later changes that are not built yet (the quieter converter, with its pumps, filter and trim target, and the integral pump across the window) and the eight open findings of the design review of the monitor, the logic flow and the noise budget (Design review, sections Monitor, logic flow and noise budget, and Changes to the plan after the landings). Of those findings, M-1 lets LOCK rise again while a 1% error lasts, F-1 lets the flow bench accept slack from a design whose clock port is missing, and N-1 leaves the budget's factors of 2 without a test.
+One run time stays over its budget, the logic bench's CPU time (section Sign-off run). That row stands in the pending list of the sign-off configuration, as do the parts of the plan's later changes that are not built yet (the quieter converter, with its pumps, filter and trim target, and the integral pump across the window) and the eight open findings of the design review of the monitor, the logic flow and the noise budget (Design review, sections Monitor, logic flow and noise budget, and Changes to the plan after the landings). Of those findings, M-1 lets LOCK rise again while a 1% error lasts, F-1 lets the flow bench accept slack from a design whose clock port is missing, and N-1 leaves the budget's factors of 2 without a test.
 
 Sign-off run
 ------------
 
-The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as there are cores. It was run twice after the benches were shortened (note ci-time): once alone on the machine (commit c070e0c), and once with the machine held busy beside it by a second job on four cores (commit RUN2_COMMIT), four transistor loop benches at a time, each one ngspice process, at the loop's spread settings. Both ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0. Their figures are the same, and those of the first stand in the table of section Results. Each command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
+The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as cores are free when CI starts. After the benches were shortened (note ci-time) it was run alone on the machine, and with the machine held busy beside it by a second job on four cores: four transistor loop benches at a time at the loop's spread settings, each one ngspice process. The first run beside that job (commit 5b86a13) still started eight benches, so each got about half a core, and the model bench ran past its 30-minute time-out at every corner. Since then CI takes only the free cores. Every other run below ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0, with the same 561 figures as the run of commit c070e0c in section Results. A command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 22 8 8 8 15 15 7 8 9
 
-   * - Figure
-     - Budget
-     - alone (c070e0c)
-     - beside a 4-core job (RUN2_COMMIT)
-   * - whole run, wall time (min)
-     - ≤ 45
-     - 26.5
-     - RUN2_WALL
-   * - whole run, CPU time (min)
-     - ≤ 150
-     - 173
-     - RUN2_CPU
-   * - loop bench, typ, slow, fast (min)
-     - ≤ 20
-     - 18.0, 16.5, 19.4
-     - RUN2_LOOP
-   * - model bench, typ, slow, fast (min)
-     - ≤ 15
-     - 14.7, 14.5, 15.1
-     - RUN2_MODEL
-   * - flow bench (min)
-     - ≤ 10
-     - 7.1
-     - RUN2_FLOW
-   * - logic bench, CPU time (s)
-     - ≤ 120
-     - 160
-     - RUN2_LOGIC
-   * - faults' second runs (s)
+   * - Run
+     - Benches at once
+     - Wall (min)
+     - CPU (min)
+     - loop typ, slow, fast (min)
+     - model typ, slow, fast (min)
+     - flow (min)
+     - logic (CPU s)
+     - faults (s)
+   * - budget
      -
+     - 45
+     - 150
+     - 20
+     - 15
+     - 10
+     - 120
+     -
+   * - c070e0c, alone
+     - 8
+     - 26.5
+     - 173
+     - 18.0, 16.5, 19.4
+     - 14.7, 14.5, 15.1
+     - 7.1
+     - 160
      - 159
-     - RUN2_FAULTS
+   * - 5b86a13, beside the job
+     - 8
+     - 48.2
+     - 172
+     - 36.1, 34.2, 36.7
+     - time-out at 30
+     - 7.7
+     - 169
+     - 149
+   * - e74e873, beside the job
+     - 4
+     - 38.5
+     - 145
+     - 14.3, 13.1, 15.2
+     - 12.5, 12.2, 12.7
+     - 6.0
+     - 134
+     - 135
+   * - e74e873, alone
+     - 8
+     - 21.5
+     - 143
+     - 14.6, 13.2, 15.6
+     - 12.3, 12.1, 12.6
+     - 5.9
+     - 130
+     - 139
 
-The model bench spends about 6 minutes a corner on its fit (the ring deck 4.3 minutes), 3.5 on its 64 Icarus runs and 5 on the noise decks (the kicked ring transient 5 minutes), and the loop bench about 13 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle. The logic bench's four Icarus runs of the model are 97% of its time. By hand and alone on the machine of the earlier runs, the model bench took 8.5 minutes at typ and the loop bench 9.2 (note ci-time). In the CI runs the logic bench, the model bench at fast and the CPU time of the whole run miss their budgets, and their rows stay in ``signoff/pending``. Each of the four planted faults was caught: the cpi fault by ``cpi_up`` (2.57 µA at fast), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.77 to 1.18 MHz against 6 to 15 MHz, in 39 s) and the ring's layout fault by LVS.
+The model bench spends about 6 minutes a corner on its fit (the ring deck 4.3 minutes), 3.5 on its 36 Icarus runs and 5 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 13 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of c070e0c). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commit e74e873, alone and beside the job, every other bench and the whole run met their budgets. The run of commit c070e0c, with the same benches and the same figures, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. Each of the four planted faults was caught: the cpi fault by ``cpi_up`` (2.57 µA at fast), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.77 to 1.18 MHz against 6 to 15 MHz, in 39 s) and the ring's layout fault by LVS.
 
 Power and area
 --------------

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan's own figures summed to 225 CPU-minutes and a 25-minute transistor loop.
      - medium
      - The transistor loop runs 1.5 us from a 1 ns phase error and starts from the preset search.
-     - The bench times of the clean-clone CI runs in the datasheet's section Sign-off run. In the run of commit c070e0c alone the loop bench took 16.5 to 19.4 minutes a corner with the model comparison and the model bench 14.5 to 15.1, against half their time-outs (20 and 15), and the whole run 26.5 minutes and 173 CPU-minutes against 45 and 150. The model bench at fast, the logic bench and the CPU time stay in ``signoff/pending`` (model_bench_time, logic_bench_time, ci_time; note ci-time).
+     - The bench times of the clean-clone CI runs in the datasheet's section Sign-off run. In the run of commit e74e873 alone the loop bench took 13.2 to 15.6 minutes a corner with the model comparison and the model bench 12.1 to 12.6, within half their time-outs (20 and 15), and the whole run 21.5 minutes and 143 CPU-minutes against 45 and 150. The logic bench's 130 s of CPU time against 120 stays in ``signoff/pending`` (logic_bench_time; note ci-time).
    * - R-1
      - Every stage can settle at P = N with the stages at 1, 0, 1, 0, because four inversions are even. Only the cross-coupled pair breaks it, and its pull falls behind the starved current in the high bands.
      - high
@@ -126,7 +126,7 @@ The plan of the sequencer, the band search, the trim and the model (now ``doc/ca
      - Fits at three temperatures with one run a block and a temperature cost 11 CPU-minutes a corner, outside the model bench's budget.
      - medium
      - Each block's three temperatures run in one ngspice process.
-     - the fit's time in the model bench's log. With the drawn ring's fingers joined the fit took 5.9 to 6.2 minutes a corner and the model bench 14.5 to 15.1 in the clean-clone CI run of commit c070e0c, against half of its 30-minute time-out (model_bench_time in ``signoff/pending`` while the fast corner is over it; notes model-bench-time, model-fit-ring-window and ci-time).
+     - the fit's time in the model bench's log. With the drawn ring's fingers joined the fit took 5.9 to 6.2 minutes a corner and the model bench 14.5 to 15.1 in the clean-clone CI run of commit c070e0c, and the model bench 12.1 to 12.6 in that of commit e74e873, against half of its 30-minute time-out (notes model-bench-time, model-fit-ring-window and ci-time).
    * - C-10
      - The forced ±70 mV step is a chord of the proportional pair's curve, 5 to 16% below its slope, so fc ends that much high after trim.
      - low
@@ -293,8 +293,8 @@ Each change below comes from a figure measured on the landed design, by the proj
    * - P-3
      - A fresh clone's ``.ci/run`` on an 8-core machine with a few other simulations beside it ended with SIGNOFF FAIL, because the model bench had not ended within its 30-minute time-out at any corner. Alone it took 24 to 25 minutes a corner, with its noise decks beside its fit, and the whole run 81 minutes.
      - high
-     - The benches simulate the ring with its parallel fingers joined, the model bench runs its noise decks after its Icarus runs, the logic bench runs its simulations one at a time on a model that does less per step, the flow bench does less routing work, and the lpf fault is caught by the pump bench's ripple pole. No corner, row, temperature, sample or mode was dropped, and no time step passes 50 steps a cycle (note ci-time).
-     - The two clean-clone runs in the datasheet's section Sign-off run, with wall time, CPU time and each command bench's time per corner. Rows ``model_bench_time``, ``logic_bench_time``, ``flow_bench_time`` and ``ci_time`` of ``signoff/pending`` while any is missed.
+     - The benches simulate the ring with its parallel fingers joined, the model bench runs its noise decks after its Icarus runs, the logic bench runs its simulations one at a time on a model that does less per step, the flow bench does less routing work, the lpf fault is caught by the pump bench's ripple pole, and CI gives sign-off only the cores that are free when it starts. No corner, row, temperature, sample or mode was dropped, and no time step passes 50 steps a cycle (note ci-time).
+     - The two clean-clone runs in the datasheet's section Sign-off run, with wall time, CPU time and each command bench's time per corner. Row ``logic_bench_time`` of ``signoff/pending``, the one run time still over its budget.
    * - J-1
      - A 1.85 MHz crossover needs Kvp·Ip·Rp of 139.5 MHz at N = 12. With the trim still aiming at 0.39·16·N counts, a pump sized for the new crossover lands near code 0 at fast, and with the new target and 20 µA the slow corner needs code 16.5 and sets TRIM_FAIL. cpi's 2 µA would leave fz at fc/12, and C2 of 2.4 pF the ripple pole at 5.1·fc.
      - high

@@ -27,7 +27,7 @@ The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brin
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit c070e0c, except the few that it names as by-hand runs. That run took 26.5 minutes and 173 CPU-minutes on 8 cores with an empty HOME, and a second one beside a 4-core job took RUN2_WALL minutes and RUN2_CPU CPU-minutes (datasheet, section Sign-off run). In the first run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (92 of 93 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by the pump bench's `lpf_ripple_pole` (0.77 to 1.18 MHz against 6 to 15 MHz) and the ring's layout fault by LVS.
+The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit c070e0c, except the few that it names as by-hand runs. That run took 26.5 minutes and 173 CPU-minutes on 8 cores with an empty HOME, and the runs of commit e74e873, alone and beside a second job on four cores, took 21.5 and 38.5 minutes and 143 and 145 CPU-minutes with the same figures (datasheet, section Sign-off run). In the first run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (92 of 93 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by the pump bench's `lpf_ripple_pole` (0.77 to 1.18 MHz against 6 to 15 MHz) and the ring's layout fault by LVS.
 
 ## Drawn ring
 
@@ -59,7 +59,7 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 | `make flow` | the logic through the stock OpenROAD flow (`flow/`, `$FLOW_HOME`), timed at the slow and fast corners |
 | `make plots` | the tuning curves (`doc/tuning.sp`, extracted ring), the lock transient (`make loop-run`) and the phase noise by source (from the slow model bench of `make signoff`), written to `doc/img/` by `doc/plots.py`, and the ring's layout plot by `doc/layout.py` (needs the `klayout` Python module, as in `$PYTHON_EXE`) |
 
-`make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists and the ring's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`make loop` and `make test` do their own set-up on a fresh clone (netlists, the kit's `.spiceinit`, `$HOME/.xschem`). `.ci/run` installs what it needs, builds the netlists and the ring's layout, runs `make test` and then `signoff run` on each configuration in `signoff/` with as many benches at once as cores are free when it starts, and prints `signoff/pending` and its CPU time.
 
 ## Repository
 
