@@ -73,11 +73,11 @@ module lpf (
     end
   endtask
 
+  // outputs, always right after advance, which took the parameters at the present temperature
   task publish;
     real vint_rate;
     real vprop_rate;
     real fastest;
-    retime;
     VINT = vint_state;
     VPROP = vprop_state;
     vint_rate = (integral_current + preset_conductance * (preset_voltage - vint_state)) / LPF_C1_F;

@@ -95,7 +95,8 @@ module ring (
   endtask
 
   // Bands between the fitted curves of bands 0, 3 and 7 take a linear blend of them. The
-  // Hermite segments are written out here, as this runs at every change of the control.
+  // Hermite segments are written out here, as this runs at every change of the control, and
+  // both vint curves share one knot search and one set of basis terms.
   function automatic real table_hz(input integer band, input real vint_fraction, input real vprop_fraction);
     integer k;
     integer lower;
@@ -104,6 +105,10 @@ module ring (
     real x;
     real h;
     real s;
+    real b00;
+    real b10;
+    real b01;
+    real b11;
     real lower_shape;
     real upper_shape;
     real shape;
@@ -124,16 +129,16 @@ module ring (
       k = k + 1;
     h = vint_knot[k+1] - vint_knot[k];
     s = (x - vint_knot[k]) / h;
+    b00 = 2.0 * s * s * s - 3.0 * s * s + 1.0;
+    b10 = s * s * s - 2.0 * s * s + s;
+    b01 = -2.0 * s * s * s + 3.0 * s * s;
+    b11 = s * s * s - s * s;
     lower = lower * VINT_KNOTS + k;
     upper = lower + VINT_KNOTS;
-    lower_shape = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vint_value[lower]
-                + (s * s * s - 2.0 * s * s + s) * h * vint_slope[lower]
-                + (-2.0 * s * s * s + 3.0 * s * s) * vint_value[lower+1]
-                + (s * s * s - s * s) * h * vint_slope[lower+1];
-    upper_shape = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vint_value[upper]
-                + (s * s * s - 2.0 * s * s + s) * h * vint_slope[upper]
-                + (-2.0 * s * s * s + 3.0 * s * s) * vint_value[upper+1]
-                + (s * s * s - s * s) * h * vint_slope[upper+1];
+    lower_shape = b00 * vint_value[lower] + b10 * h * vint_slope[lower]
+                + b01 * vint_value[lower+1] + b11 * h * vint_slope[lower+1];
+    upper_shape = b00 * vint_value[upper] + b10 * h * vint_slope[upper]
+                + b01 * vint_value[upper+1] + b11 * h * vint_slope[upper+1];
 
     x = vprop_fraction < vprop_knot[0] ? vprop_knot[0]
       : (vprop_fraction > vprop_knot[VPROP_KNOTS-1] ? vprop_knot[VPROP_KNOTS-1] : vprop_fraction);
@@ -142,8 +147,11 @@ module ring (
       k = k + 1;
     h = vprop_knot[k+1] - vprop_knot[k];
     s = (x - vprop_knot[k]) / h;
-    push = (2.0 * s * s * s - 3.0 * s * s + 1.0) * vprop_value[k] + (s * s * s - 2.0 * s * s + s) * h * vprop_slope[k]
-         + (-2.0 * s * s * s + 3.0 * s * s) * vprop_value[k+1] + (s * s * s - s * s) * h * vprop_slope[k+1];
+    b00 = 2.0 * s * s * s - 3.0 * s * s + 1.0;
+    b10 = s * s * s - 2.0 * s * s + s;
+    b01 = -2.0 * s * s * s + 3.0 * s * s;
+    b11 = s * s * s - s * s;
+    push = b00 * vprop_value[k] + b10 * h * vprop_slope[k] + b01 * vprop_value[k+1] + b11 * h * vprop_slope[k+1];
 
     shape = (1.0 - weight) * lower_shape + weight * upper_shape;
     if (band <= 3)
