@@ -46,12 +46,13 @@ bpump VSS VPROP i = {iprop}*(max(v(UP), v(FUP)) - max(v(DN), v(FDN)))/v(VDD)
 c1 VINT VSS 12p
 rtop VDD VPROP 14k
 rbot VPROP VSS 14k
-c2 VPROP VSS 2.4p
+c2 VPROP VSS 1.95p
 .ends
 
-* control converter and ring as one pair: vcn carries (vint + 0.1 vdd + 2 dvprop) in volts
-.subckt vctl_aid VDD VSS VINT VPROP VMID NBIAS VCN VCP
-bsum VCN VSS v = v(VINT) + 0.1*v(VDD) + 2*max(-0.35*(v(VMID) + 0.1*v(VDD)), min(0.35*(v(VMID) + 0.1*v(VDD)), v(VPROP) - v(VMID)))
+* control converter and ring as one pair: vcn carries (vint + 0.1 vdd + dvprop) in volts,
+* with dvprop bounded at -0.3 vdd below and 0.25 vdd above by the forcing device
+.subckt vctl_aid VDD VSS VINT VPROP NBIAS HOLD VCN VCP
+bsum VCN VSS v = v(VINT) + 0.1*v(VDD) + max(-0.3*v(VDD), min(0.25*v(VDD), v(VPROP) - 0.5*v(VDD)))
 bcp VCP VSS v = v(VDD) - v(VCN)
 .ends
 

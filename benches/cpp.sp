@@ -51,16 +51,17 @@ iprobe 0 VPROP dc 0 ac 1
 
 * converter on the forced-step node, current read in one ring footer unit
 vmidc VMIDC 0 {0.5*vdd}
+vhold HOLD 0 0
 ibias VDD NBIAS 20u
 xmbias NBIAS NBIAS 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xctl VDD 0 VINT VPROP VMIDC NBIAS VCN VCP vctl
-xwlctl VINT VPROP VMIDC NBIAS VCN VCP 0 wl_vctl
+xctl VDD 0 VINT VPROP NBIAS HOLD VCN VCP vctl
+xwlctl VINT VPROP NBIAS HOLD VCN VCP 0 wl_vctl
 xunit ICTL VCN 0 0 sg13_lv_nmos w=3u l=0.26u ng=1
 vunit ICTL 0 {0.5*vdd}
 
 * second converter with vprop from a source over the rails
-xctlr VDD 0 VINT VPR VMIDC NBIAS VCNR VCPR vctl
-xwlctlr VINT VPR VMIDC NBIAS VCNR VCPR 0 wl_vctl
+xctlr VDD 0 VINT VPR NBIAS HOLD VCNR VCPR vctl
+xwlctlr VINT VPR NBIAS HOLD VCNR VCPR 0 wl_vctl
 vpr VPR 0 {0.5*vdd+dvr}
 xunitr ICTLR VCNR 0 0 sg13_lv_nmos w=3u l=0.26u ng=1
 vunitr ICTLR 0 {0.5*vdd}

@@ -15,16 +15,17 @@ vload vdd_load 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
+vhold hold 0 0
 vint_src vint_src 0 {vdd}
 rint vint_src vint 1k
 vprop_src vprop_src 0 {vdd}
 rprop vprop_src vprop 1k
 vband band 0 {vdd}
 
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
 xring vddr 0 vcn vcp band band band p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 
 .include $ROOT/spice/wl_d2s.spice
 .include $ROOT/spice/wl_div2.spice

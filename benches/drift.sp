@@ -8,6 +8,7 @@ vconv vddc 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
+vhold hold 0 0
 vint vint_src 0 {0.5*vdd}
 rint vint_src vint 1k
 vprop vprop_src 0 {0.5*vdd}
@@ -17,10 +18,10 @@ vb1 band1 0 0
 vb0 band0 0 0
 
 * device under test
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 
 * real next stages, on a supply of their own
 vload vddl 0 {vdd}

@@ -38,6 +38,9 @@ module tb;
   localparam real REF_HZ = 50.0e6;
   localparam real REF_PERIOD_S = 20.0e-9;
 
+  // trim target as a fraction of 16·N counts
+  localparam real WANTED_STEP = 0.465;
+
   // logic pins
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -383,7 +386,7 @@ module tb;
     if (up_samples == 0 || down_samples == 0)
       return;
     step_counts = (up_sum / up_samples - down_sum / down_samples) * 128.0 * REF_PERIOD_S / 8.0;
-    wanted = 0.39 * 16.0 * n;
+    wanted = WANTED_STEP * 16.0 * n;
     if (step_counts <= 0.0) begin
       check(trim === 4'd15 && trim_fail === 1'b1, $sformatf("%s: no step, trim %0d fail %b", what, trim,
                                                             trim_fail));
@@ -1012,12 +1015,12 @@ module tb;
 
     // trim beyond either end
     if (step_at_12 > 0.0) begin
-      env.kvp_scale = 1.8 * 0.39 * 16.0 * 12.0 / step_at_12;
+      env.kvp_scale = 1.8 * WANTED_STEP * 16.0 * 12.0 / step_at_12;
       trim_start(12, locked_band, "trim, high gain");
       check(trim_fail === 1'b1 && trim === 4'd0, $sformatf("trim, high gain: TRIM_FAIL with code 0 (kvp_scale %.3f)",
                                                            env.kvp_scale));
       disable_logic;
-      env.kvp_scale = 0.5 * 0.39 * 16.0 * 12.0 / step_at_12;
+      env.kvp_scale = 0.5 * WANTED_STEP * 16.0 * 12.0 / step_at_12;
       trim_start(12, locked_band, "trim, low gain");
       check(trim_fail === 1'b1 && trim === 4'd15, $sformatf("trim, low gain: TRIM_FAIL with code 15 (kvp_scale %.3f)",
                                                             env.kvp_scale));

@@ -135,7 +135,7 @@ def top_level(aid, divide, search=False):
         text = re.sub(rf"^(x\S+ .* ){block}$", rf"\g<1>{block}_aid", text, flags=re.M)
         text = re.sub(rf"^(x\S+ .* wl_{block})$", r"* \g<1>", text, flags=re.M)
     if aid:
-        params = f".param iint=2u iprop=10u kring=92.6e6 ncnt={divide // 2}\n"
+        params = f".param iint=3u iprop=24u kring=92.6e6 ncnt={divide // 2}\n"
         text = params + (ROOT / "aid/stand_ins.spice").read_text() + "\n" + text
     return text
 

@@ -311,6 +311,8 @@ def noise_budget(measured, corner, cold, filters, params_dir):
 
     repeats = measured["repeats"]
     sensitivity = np.abs(measured["sensitivity"])
+    slopes = measured["slopes"]
+    referred = [noise.vint_density(measured, offset) * 1e9 for offset in noise.VCTL_OFFSETS.values()]
     lines = [f"# noise budget at 600 MHz, N = 12, {corner.temp:g} C: an estimate from the ring's impulse"
              " sensitivity (charge kicks in a transient) and device noise (.noise at bias points), not a noise run",
              f"# ring: band {measured['band']}, vint {measured['fraction']:.4f} of VDD ({measured['table']}),"
@@ -332,11 +334,20 @@ def noise_budget(measured, corner, cold, filters, params_dir):
              f" {point['bw'] / 1e6:.3f} MHz from the step; pumps on for {result['duty'] * 100:.2f} % of REF",
              f"# detector and dividers: {result['edge_delay'] * 1e12:.0f} ps of fitted delay at the ring's noise"
              f" rate, {math.sqrt(result['edge_variance']) * 1e15:.0f} fs rms an edge (an estimate from the delays)",
+             f"# bias: nbias {measured['nbias_v']:.4f} V and vmid {measured['vmid_v']:.4f} V of the bias block in"
+             " every deck",
+             f"# converter: the ring on vcn and vcp held at their means runs at"
+             f" {slopes['centre_hz'] / 1e6:.2f} MHz and moves by {slopes['vcn_hz_per_v'] / 1e6:.0f} MHz/V with vcn and"
+             f" {slopes['vcp_hz_per_v'] / 1e6:.0f} MHz/V with vcp; .noise of their weighted sum gives Kvi"
+             f" {measured['vctl_kvi'] / 1e6:.0f} MHz/V, and referred to vint through it"
+             f" {referred[0]:.0f}, {referred[1]:.0f} and {referred[2]:.0f} nV/sqrt(Hz) at 100 kHz, 1 MHz and 10 MHz",
              "# share of the jitter variance, 10 kHz to 25 MHz:"]
     for name in noise.SOURCES:
         lines.append(f"#   {noise.LABELS[name]:24s} {100 * result['shares'][name]:6.2f} %")
-    lines += [f"# noise decks: {measured['deck_seconds'] / 60:.2f} min",
-              f"rj_ps = {result['rj_ps']:.3f}", f"fom_db = {result['fom_db']:.2f}"]
+    lines.append(f"# noise decks: {measured['deck_seconds'] / 60:.2f} min")
+    lines += [f"share_{name}_pct = {100 * result['shares'][name]:.3f}" for name in noise.SOURCES]
+    lines += [f"vctl_noise_{name}_hz = {result['vctl_density'][name]:.2f}" for name in noise.VCTL_OFFSETS]
+    lines += [f"rj_ps = {result['rj_ps']:.3f}", f"fom_db = {result['fom_db']:.2f}"]
     return lines
 
 
@@ -373,6 +384,11 @@ def main():
                 result = closed_case(bench, divide, temp)
                 result["end_temp"] = temp
                 cold.append(result)
+
+        # the same starts with the converter's filters settled at first, at the corner's temperature
+        settled = [closed_case(bench, divide, corner.temp, name=f"settled_n{divide}", filters_settled=1,
+                               step_ps=0, settle_us=0) for divide in DIVIDES]
+        settled_lines = modelrun.settled_start_lines(cold, settled)
 
         # ramps with the target at the search's boundary, and unscaled at N = 8
         ramps = []
@@ -411,6 +427,8 @@ def main():
         print(f"bw_equation_mhz = {result['bw_equation'] / 1e6:.3f}")
         print(f"peaking_db = {result['peaking']:.3f}")
         print(f"peaking_equation_db = {result['peaking_equation']:.3f}")
+
+    print("\n".join(settled_lines))
 
     # temperature ramps
     print(f"# ramps: 165 C in {RAMP_US:.0f} us after a search at the start temperature")
@@ -452,7 +470,7 @@ def main():
         print(f"ramp_unlocks = {unlocks}")
         print(f"ramp_band_changes = {changes}")
     print(f"rail_start_failures = {rail_failures}")
-    print(f"model_checks_failed = {sum(r['assertions'] for r in cold + ramps + rails)}")
+    print(f"model_checks_failed = {sum(r['assertions'] for r in cold + settled + ramps + rails)}")
     print(f"fit_minutes = {fit_minutes:.2f}")
     print(f"icarus_minutes = {bench.simulated / 60:.2f}")
     print(f"model_minutes = {(time.time() - started) / 60:.2f}")

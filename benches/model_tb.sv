@@ -91,6 +91,7 @@ module tb;
   real lock_limit_us, settle_us, step_ps, record_us, ramp_us, after_ramp_us;
   integer expect_band;
   integer vdd_start;
+  integer filters_settled;
   real start_vint, start_vprop, anchor_hz, first_error_ps, run_us;
 
   function automatic real plus_real(input string name, input real fallback);
@@ -160,8 +161,15 @@ module tb;
     logic trim_seen, kicked, stopped;
     logic [1:0] mode;
 
-    // reset needs a falling edge, since TAP and FB are stopped and only the edge clears their domains
     mode = divide_bits(divide);
+
+    // the converter's filters charged to the settled bias, as after a long run
+    if (filters_settled != 0) begin
+      dut.xvctl.precharge;
+      $fdisplay(log_file, "V filters_settled 1");
+    end
+
+    // reset needs a falling edge, since TAP and FB are stopped and only the edge clears their domains
     #1000.0 rst_n = 1'b0;
     #4000.0 ref_running = 1'b1;
     repeat (4) @(posedge ref_clk);
@@ -367,6 +375,7 @@ module tb;
     after_ramp_us = plus_real("after_ramp_us", 10.0);
     expect_band = plus_int("expect_band", -1);
     vdd_start = plus_int("vdd_start", 0);
+    filters_settled = plus_int("filters_settled", 0);
     start_vint = plus_real("vint", 0.6);
     start_vprop = plus_real("vprop", 0.6);
     anchor_hz = plus_real("anchor_hz", 600.0e6);

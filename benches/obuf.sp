@@ -13,6 +13,7 @@ VDDL vddl 0 {vdd}
 IBIAS vddr nbias 10u
 XMBIAS nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 VMID vmid 0 {0.5*vdd}
+VHOLD hold 0 0
 VINT vint_src 0 {kint*vdd}
 RINT vint_src vint 1k
 RPROP vmid vprop 1k
@@ -21,9 +22,9 @@ VB1 band1 0 {b1*vdd}
 VB0 band0 0 {b0*vdd}
 
 * oscillator
-XCONV vddr 0 vint vprop vmid nbias vcn vcp vctl
+XCONV vddr 0 vint vprop nbias hold vcn vcp vctl
 XRING vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
-XWLCONV vint vprop vmid nbias vcn vcp 0 wl_vctl
+XWLCONV vint vprop nbias hold vcn vcp 0 wl_vctl
 
 * feedback path on p0, n0 as rajtik_pll places it
 .include $ROOT/spice/wl_d2s.spice

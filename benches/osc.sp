@@ -10,6 +10,7 @@ vconv vddc 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
+vhold hold 0 0
 * controls are gains on vddc, so alter sets them as fractions of vdd without a reset
 eint vint_src 0 vddc 0 0.5
 rint vint_src vint 1k
@@ -20,10 +21,10 @@ eb1 band1 0 vddc 0 0
 eb0 band0 0 vddc 0 0
 
 * device under test
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 .include $ROOT/spice/wl_vctl.spice
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 
 * real next stages, on a supply of their own
 vload vddl 0 {vdd}
@@ -232,6 +233,8 @@ echo "f_b7_vth_mhz = $&f_b7_vth_mhz"
 echo "f_max_mhz = $&f_max_mhz"
 echo "kvi_mhz_v = $&kvi_mhz_v"
 echo "kvp_mhz_v = $&kvp_mhz_v"
+let kvp_kvi = kvp_mhz_v / kvi_mhz_v
+echo "kvp_kvi = $&kvp_kvi"
 echo "start_ok = $&start_ok"
 echo "band_vmid = $&best"
 echo "f_vmid_mhz = $&f_vmid_mhz"

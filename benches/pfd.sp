@@ -52,9 +52,9 @@ meas tran df when v(dn) = $h fall = 1 td = 24n
 let bothon_ns = (min(uf, df) - max(ur, dr)) * 1e9
 echo "bothon_ns = $&bothon_ns"
 
-* net up charge of the aligned cycle, as a phase lead at 2 uA
+* net up charge of the aligned cycle, as a phase lead at 3 uA
 meas tran qnet integ i(vint) from = 24n to = 44n
-let offset_ps = qnet / 2u * 1e12
+let offset_ps = qnet / 3u * 1e12
 echo "offset_ps = $&offset_ps"
 
 * second lead cycle at 65 ns, second lag cycle at 105 ns

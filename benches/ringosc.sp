@@ -9,6 +9,7 @@ vload vddl 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
+vhold hold 0 0
 vint vint_src 0 {0.66*vdd}
 rint vint_src vint 1k
 vprop vprop_src 0 {0.5*vdd}
@@ -19,8 +20,8 @@ rband band_src band 1k
 * converter, not drawn, from its schematic
 .include $ROOT/build/netlist/vctl.spice
 .include $ROOT/spice/wl_vctl.spice
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 
 * ring under test
 xring vddr 0 vcn vcp band band band p0 p1 p2 p3 n0 n1 n2 n3 ring

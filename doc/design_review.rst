@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-3
      - A mid-rail rest of vprop adds so much floor that the band ratio falls to 1.31, and a low rest drives vprop below the pump's compliance during trim.
      - high
-     - vprop rests at vmid through two equal rppd. Two amplifiers hold the ends of an rppd at vprop and vmid, and its current, mirrored by four, adds 2 (vprop - vmid) / R up to a bound of about 35% of the current at vmid.
-     - cpp bench at TRIM 0, 6 and 15 (row ``cpp_compliance``), the converter's response to the forced steps and to vprop at either rail (rows ``cpp_vctl_up``, ``cpp_vctl_down``, ``vctl_push_top``, ``vctl_push_bottom``), the osc bench's Kvp (row ``osc_kvp``) and the vctl bench's ratio of the two slopes (row ``vctl_gain_ratio``). The model uses the fitted curve of vprop: the model bench's bandwidth and peaking after trim and at the far end of each ramp (rows ``bandwidth`` and ``peaking``).
+     - vprop rests at vmid through two equal rppd. A forcing loop holds vprop on a node whose resistors match those of vint, so the proportional path adds (vprop - vmid)/R with the integral path's gain, and the floor comes from resistors to VDD, not from vprop's rest. The push is bounded by the forcing device at about +60% and by its cut-off at about -47% of the current at vmid.
+     - cpp bench at TRIM 0, 6 and 15 (row ``cpp_compliance``), the converter's response to the forced steps and to vprop at either rail (rows ``cpp_vctl_up``, ``cpp_vctl_down``, ``vctl_push_top``, ``vctl_push_bottom``), the osc bench's Kvp and its ratio to Kvi (rows ``osc_kvp`` and ``osc_gain_ratio``) and the vctl bench's ratio of the two slopes (rows ``vctl_gain_ratio_low`` and ``vctl_gain_ratio_high``). The model uses the fitted curve of vprop: the model bench's bandwidth and peaking after trim and at the far end of each ramp (rows ``bandwidth`` and ``peaking``).
    * - DR-4
      - Sixteen codes cannot span 0.5 to 2 in steps of 8% or less, and the count error then moves the bandwidth out of its row.
      - high
@@ -253,23 +253,23 @@ The frequency monitor with its registers and logic-bench cases, the flow's const
    * - N-1
      - Four factor changes in the budget (the 1/2 of the phase noise, the 2 of the ring term, the 1/2 of the converter term in the figure of merit, and the converter's referral to vint, a factor of about 18 on the dominant term) each pass ``tests/test_noise.py`` and the whole test suite.
      - medium
-     - Not made. A known-answer test of the whole budget with a flat converter density and no loop gain, a ring-only case, a test of the referral and a figure-of-merit case with the converter are to be added.
-     - Nothing yet (pending ``noise_tests``).
+     - Known-answer tests run the budget on a loop with one source at a time and compare the jitter with the closed-form integral within 1%, check the detector and divider term beside the ring, the figure of merit with ring and converter, and the converter's referral on a synthetic ``.noise`` sweep. Fifteen deliberate factor changes in a copy of the code each made them fail.
+     - ``tests/test_noise.py``.
    * - N-2
      - The converter term takes the larger of the vcn- and vcp-referred densities, each with the whole Kvi. At slow and 1 MHz these are 245 and 273 nV/√Hz, and the correlated, weighted sum lies between about 183 and 273, up to 3.5 dB less. The jitter would fall to no less than about 50 ps, so the row stays missed.
      - low
-     - Not made. One ``.noise`` run on the weighted sum of both partial sensitivities is to replace the bound.
-     - Row ``random_jitter`` (an upper bound on the converter's part, pending ``noise_converter_weighting``).
+     - The bench measures the ring's sensitivities to vcn and vcp (about 178 and -2771 MHz/V at slow) and runs ``.noise`` on their weighted sum, which gives the frequency noise with the correlation included.
+     - Row ``random_jitter`` and the converter's density rows.
    * - N-3
      - The kick and power deck biases the converter from an ideal 10 µA into a diode (nbias 0.444 V at slow and 125 °C), and the converter's noise deck from the bias block (0.415 V).
      - low
-     - Not made. Both decks are to take the bias block's nbias.
-     - Nothing yet (pending ``noise_bias_point``).
+     - An operating point of the bias block sets nbias and vmid for the probe, kick and converter decks alike.
+     - The model bench's noise decks, which stop when the converter deck's own bias block differs by more than 2 mV.
 
 Changes to the plan after the landings
 --------------------------------------
 
-Each change below comes from a figure measured on the landed design, by the project's own runs or by runs made at a review. The change to the converter and the loop (P-1) then went to a reviewer who had no part in it, whose findings are J-1 to J-5. No requirement was eased. Only P-3 is built so far. The others stand in ``signoff/pending`` until the converter and the pump are redesigned.
+Each change below comes from a figure measured on the landed design, by the project's own runs or by runs made at a review. The change to the converter and the loop (P-1) then went to a reviewer who had no part in it, whose findings are J-1 to J-5. No requirement was eased. P-1, P-3 and J-1 to J-5 are built. P-2 stands in ``signoff/pending`` until the integral pump is redesigned.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +283,8 @@ Each change below comes from a figure measured on the landed design, by the proj
    * - P-1
      - The noise budget on the extracted ring gives 69.4 ps at slow, 63.5 at typ and 59.2 at fast against 15 ps. The converter's noise referred to vint is 270 nV/√Hz at 1 MHz. At 1 MHz the proportional path (two amplifiers, the fourfold mirror and its standing current) gives two thirds of it, the vcn diode a sixth and the integral path a sixth. Three sizings of the same converter gained 0.6 to 3 dB.
      - high
-     - Not made yet. The converter runs its diodes and mirrors near the ring's own current, with degeneration and area, a proportional pair on its own degenerated tail and no multiplying mirror, and RC-filtered vmid and nbias. Kvp equals Kvi, and the crossover centres the bandwidth after trim on 2.5 MHz. The converter gets up to 5 mW and at most 47, 21 and 17 Hz/√Hz at the oscillator at 100 kHz, 1 MHz and 10 MHz.
-     - Row ``random_jitter`` (missed), and nothing yet for the converter's new rows (pending ``converter_redesign``).
+     - The converter was redesigned. Two identical forcing loops hold vint on node X and vprop on node XP, each across 1.32 R to ground and 4.17 R from VDD, so each forcing device carries (v - 0.24 VDD)/R, and copies at twice their current feed the vcn diode. Kvp therefore equals Kvi by resistor and mirror ratios. The diodes run near the ring's current (MDN about 0.85 mA at vmid at slow, the vcp branch twice that), nbias reaches the amplifiers through a switched RC filter, and vmid is no longer used. The converter draws 4.6 mW at typical. Its noise at the oscillator (88.6, 34.2 and 22.8 Hz/√Hz at 100 kHz, 1 MHz and 10 MHz at slow) misses the budget of 47, 21 and 17 by 3 to 6 dB, because the three ring-length diodes give about two thirds of it, and doubling every output current gained 2 to 4 dB for 8 mW (note vctl-noise-density). The jitter row holds with that noise (notes vctl-proportional-pair, vctl-reference-node, vctl-forcing-headroom).
+     - Row ``random_jitter`` (9.5 to 11.5 ps), the model bench's per-source shares and rows ``vctl_noise_100k``, ``vctl_noise_1m`` and ``vctl_noise_10m`` (open with their best figures), and the vctl bench's row ``vctl_power``.
    * - P-2
      - The pfd bench holds vint at mid-window only. With vint at 0.70 of VDD the net charge of an aligned cycle reads -112 ps at ss and 125 °C and -190 ps at ss and -40 °C, because the cpi follower stops following, and +58 ps at 0.30 of VDD, against the ±25 ps row.
      - high
@@ -298,25 +298,25 @@ Each change below comes from a figure measured on the landed design, by the proj
    * - J-1
      - A 1.85 MHz crossover needs Kvp·Ip·Rp of 139.5 MHz at N = 12. With the trim still aiming at 0.39·16·N counts, a pump sized for the new crossover lands near code 0 at fast, and with the new target and 20 µA the slow corner needs code 16.5 and sets TRIM_FAIL. cpi's 2 µA would leave fz at fc/12, and C2 of 2.4 pF the ripple pole at 5.1·fc.
      - high
-     - Not made yet. The trim target becomes 0.465·16·N counts, cpp about 24 µA at code 6, cpi about 3 µA and C2 about 2.0 pF.
-     - Nothing yet (pending ``converter_redesign``).
+     - The trim target is 0.465·16·N counts (15624·N in the solver), cpp is 24 µA at code 6, cpi 3 µA and C2 1.95 pF, a ripple pole of 11.0 MHz at typical.
+     - The model bench's trim codes, bandwidth and peaking at every corner, N and temperature (rows ``bandwidth`` and ``peaking``), the logic bench's trim cases at the new target (row ``logic_bench``), and the pump bench's rows ``cpi_up``, ``cpp_up`` and ``lpf_ripple_pole``.
    * - J-2
      - At ss and 1.14 V with vint at 0.70 of VDD, 0.342 V is left for the device that carries vint/R, at 1.33 times its vmid current. 0.2 V of degeneration at vmid becomes 0.27 V and leaves 0.07 V, so the device leaves saturation and Kvi bends near vth.
      - high
-     - Not made yet. vint/R stays forced by an amplifier, and the forcing device and its copy are degenerated by at most 0.1 V at vmid and keep 50 mV of saturation margin at 0.70 of VDD at slow.
-     - Nothing yet (pending ``converter_redesign``).
+     - vint is forced on X by an amplifier. The forcing device MF carries half the output current, with 60 mV or less of degeneration at vmid, and keeps 90 mV or more of saturation margin at 0.70 VDD at slow and 125 °C.
+     - vctl bench rows ``vctl_headroom`` (saturation margin at 0.70 VDD) and ``vctl_kvi_vtl`` and ``vctl_kvi_vth`` (Kvi at vtl and vth within 5% of vmid) at -40 and 125 °C of every corner.
    * - J-3
      - A degenerated pair whose own 1/gm is a large share of its gain moves Kvp by +9% and -12% over temperature, and a pair that borrows the signal current makes Kvp follow vint, 0.73 to 1.27 of its vmid value between vtl and vth.
      - high
-     - Not made yet. The pair has its own degenerated tail, Kvp/Kvi holds 0.95 to 1.05 at -40, 27 and 125 °C and at vtl, vmid and vth, and the model bench judges bandwidth and peaking at the far end of each ramp after a trim at its start.
-     - Nothing yet (pending ``converter_redesign``).
+     - The proportional path is a second forcing loop made of the same cells and resistors as the integral one, not a pair, because a pair at 1.14 V could not reach 0.9 degeneration within the power (note vctl-proportional-pair). Kvp/Kvi reads 0.95 to 1.03 at -40, 27 and 125 °C and at vtl, vmid and vth in the vctl bench.
+     - vctl bench rows ``vctl_gain_ratio_low`` and ``vctl_gain_ratio_high`` at three temperatures and three vint, the osc bench's row ``osc_gain_ratio``, and the model bench's bandwidth and peaking at the far end of each ramp after a trim at its start (rows ``bandwidth`` and ``peaking``).
    * - J-4
      - MDN gives about 82 Hz/√Hz at 1 MHz at 55 µA. At the ring's 0.26 µm length it still gives about 21.5 Hz/√Hz at 0.8 mA, the converter's whole budget at 1 MHz.
      - medium
-     - Not made yet. The budget names the diodes, which run above 0.8 mA or lengthen together with the ring's starving devices.
-     - Nothing yet (pending ``converter_redesign``).
+     - The budget names the diodes. MDN runs at about 0.85 mA at vmid at slow and MMN and MDP at twice that, all at the ring's length. They still give about two thirds of the converter's noise at 1 MHz, which is why the converter misses its own budget (note vctl-noise-density).
+     - The converter's density rows of the model bench (``vctl_noise_*``, open) and its share of the jitter (figure ``share_vctl_pct``).
    * - J-5
      - A filter corner below 100 kHz means a time constant of at least 1.6 µs against a bias wait of 1.28 µs. At 20 kHz the filtered vmid is 0.33 V short at the first search count.
      - medium
-     - Not made yet. The corners lie between 50 and 100 kHz, and the filter resistors are shorted while HOLD is high.
-     - Nothing yet (pending ``converter_redesign``).
+     - The nbias filter (100 kΩ of rppd and 20 pF) has its corner at 59 to 94 kHz over every corner and temperature. An 8 µm switch shorts its resistor while HOLD is high, which moves the corner above 470 kHz. vmid no longer reaches the converter. The model filters nbias the same way.
+     - vctl bench rows ``vctl_filter`` and ``vctl_filter_held``, the model bench's cold start at every corner with the filter and its switch in the model (row ``cold_start``), and row ``settled_start``, which compares each cold start's band, trim and flags with a start whose filter is settled.

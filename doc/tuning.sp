@@ -22,6 +22,7 @@ vload vddl 0 {vdd}
 ibias vddr nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {0.5*vdd}
+vhold hold 0 0
 vint vint_src 0 {kint*vdd}
 rint vint_src vint 1k
 rprop vmid vprop 1k
@@ -29,9 +30,9 @@ vb2 band2 0 {b2*vdd}
 vb1 band1 0 {b1*vdd}
 vb0 band0 0 {b0*vdd}
 
-xconv vddr 0 vint vprop vmid nbias vcn vcp vctl
+xconv vddr 0 vint vprop nbias hold vcn vcp vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 xfeedback p0 n0 vddl 0 feedback_load
 xoutput p2 n2 vddl 0 output_load
 .ic v(p0)={vdd} v(n0)=0 v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}

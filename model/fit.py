@@ -487,6 +487,7 @@ vload vddl 0 {vdd}
 ibias vddc nbias 10u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 vmid vmid 0 {vdd / 2}
+vhold hold 0 0
 vint vint_s 0 {vdd / 2}
 rint vint_s vint 1k
 vprop vprop_m 0 {vdd / 2}
@@ -499,8 +500,8 @@ vb0 band0_s 0 0
 rb2 band2_s band2 1k
 rb1 band1_s band1 1k
 rb0 band0_s band0 1k
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
 * feedback path as in the top level; the counter and the tap load only Q2 and are

@@ -4,7 +4,8 @@
 // themselves: cpi passes IINT, GINT and VPRESET and cpp passes IPROP to lpf, which solves
 // both nodes. Ring, d2s and the dividers carry the phases as logic.
 // Tasks for a testbench:
-//   set_state(vint, vprop)     start the filter and the converter from the given voltages
+//   set_state(vint, vprop)     start the loop filter, the converter's own filters and the
+//                              converter from the given voltages and the present bias
 //   anchor(frequency, vint)    scale the tuning table so that the present band runs at
 //                              frequency (Hz) at vint, with vprop at vmid
 //   align_divider()            wait for the next rising P0 and restart the counter
@@ -63,7 +64,7 @@ module rajtik_pll (
             .VPRESET(VPRESET), .IPROP(IPROP));
 
   // oscillator
-  vctl xvctl (.VDD(VDD), .VSS(VSS), .VINT(VINT), .VPROP(VPROP), .VMID(VMID), .NBIAS(NBIAS),
+  vctl xvctl (.VDD(VDD), .VSS(VSS), .VINT(VINT), .VPROP(VPROP), .NBIAS(NBIAS), .HOLD(HOLD),
               .VCN(VCN), .VCP(VCP));
   ring xring (.VDD(VDD), .VSS(VSS), .VCN(VCN), .VCP(VCP), .BAND2(BAND2), .BAND1(BAND1), .BAND0(BAND0),
               .P0(P0), .P1(P1), .P2(P2), .P3(P3), .N0(N0), .N1(N1), .N2(N2), .N3(N3));
@@ -122,6 +123,7 @@ module rajtik_pll (
 
   task set_state(input real vint, input real vprop);
     xlpf.set_state(vint, vprop);
+    xvctl.settle;
     xring.settle;
   endtask
 

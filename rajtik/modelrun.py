@@ -216,3 +216,42 @@ def environment_corner():
         return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                 float(os.environ.get("SIGNOFF_TEMP", "27")))
     return "typ", 1.2, 27.0
+
+
+def settled_start_lines(cold, settled):
+    """Lines that compare each start whose converter filters began settled with the cold start at
+    the same N and temperature, ending with the number of pairs whose search or trim differ. A pair
+    that cannot be judged counts as differing."""
+    if not settled:
+        raise ValueError("no start with settled filters was run")
+    lines = ["# search and trim of each cold start against a start with the converter's filters settled"]
+    mismatches = 0
+    for start in settled:
+        twins = [result for result in cold
+                 if result["divide"] == start["divide"] and abs(result["temp"] - start["temp"]) < 0.5]
+        problems = []
+        if not twins:
+            problems.append("no cold start at the same N and temperature")
+        if start["log"].values.get("filters_settled") != 1:
+            problems.append(f"{start['name']} did not start with settled filters")
+        pair = [(twins[0], "cold")] if twins else []
+        pair.append((start, "settled"))
+        parts = []
+        for result, label in pair:
+            if result["outcome"] != "lock":
+                problems.append(f"{label} start: {result['outcome']}")
+                parts.append(f"{label} {result['outcome']}")
+            else:
+                parts.append(f"{label} band {result['band']}, trim {result['trim']},"
+                             f" lock {result['cold_start_us']:.2f} us")
+        if not problems:
+            cold_start = twins[0]
+            for key, label in (("band", "band"), ("trim", "trim"), ("band_fail", "BAND_FAIL"),
+                               ("trim_fail", "TRIM_FAIL")):
+                if cold_start[key] != start[key]:
+                    problems.append(f"{label} {cold_start[key]} against {start[key]}")
+        verdict = "equal" if not problems else "differ: " + ", ".join(problems)
+        lines.append(f"# N = {start['divide']}, {start['temp']:g} C: {'; '.join(parts)}; {verdict}")
+        mismatches += bool(problems)
+    lines.append(f"settled_start_mismatches = {mismatches}")
+    return lines

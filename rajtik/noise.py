@@ -51,6 +51,14 @@ NOISE_PER_DECADE = 5
 WHITE_FIT_HIGH = 200e6
 WINDOW = (0.30, 0.70)
 
+# converter's frequency noise
+SLOPE_STEP = 5e-3
+SLOPE_STOP = 14e-9
+SLOPE_SKIP = 4e-9
+# the weighted sum is written in GHz so that its node stays near a volt
+FREQUENCY_SCALE = 1e9
+VCTL_OFFSETS = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
+
 
 class NoiseError(ValueError):
     pass
@@ -175,9 +183,13 @@ class Loop:
         return closedloop.equation_figures(self.kvi, self.kvp, self.ii, self.ip, self.c1, self.rp, self.c2,
                                            self.divide, self.delay)[0]
 
+    def frequency_input(self, f, density):
+        """A frequency density (Hz^2/Hz) at the oscillator."""
+        return np.asarray(density) / np.asarray(f)**2 * self.error(f)
+
     def tuning_input(self, f, gain, density):
         """A voltage density (V^2/Hz) at a tuning input of gain Hz/V."""
-        return gain**2 * np.asarray(density) / np.asarray(f)**2 * self.error(f)
+        return self.frequency_input(f, gain**2 * np.asarray(density))
 
     def integral_current(self, f, density):
         """A current density (A^2/Hz) into C1."""
@@ -265,8 +277,8 @@ def budget(measured, loop, params, temp, frequencies=None):
     duty = float(params["checks"]["pfd_bothon_s"][slot]) * F_REF
     if not 0 < duty < 0.5:
         raise NoiseError(f"both-on share of the REF cycle is {duty:g}")
-    converter = interpolated(measured["vctl_frequencies"], measured["vctl_vint"])
-    bias = interpolated(measured["vctl_frequencies"], measured["bias_vint"])
+    converter = interpolated(measured["vctl_frequencies"], measured["vctl_hz"])
+    bias = interpolated(measured["vctl_frequencies"], measured["bias_hz"])
     resistor = interpolated(measured["lpf_frequencies"], measured["lpf_vprop"])
     delays = sum(by_temp(params, name, slot) for name in
                  ("PFD_UP_DELAY_S", "PFD_DN_DELAY_S", "D2S_RISE_S", "DIV2_DELAY_S", "CNT_DELAY_S"))
@@ -275,8 +287,8 @@ def budget(measured, loop, params, temp, frequencies=None):
     free = free_running(f, f0, diffusion, slow)
     phase = {
         "ring": 2 * free * loop.error(f),
-        "vctl": loop.tuning_input(f, loop.kvi, converter(f)),
-        "bias": loop.tuning_input(f, loop.kvi, bias(f)),
+        "vctl": loop.frequency_input(f, converter(f)),
+        "bias": loop.frequency_input(f, bias(f)),
         "rp": loop.tuning_input(f, loop.kvp, resistor(f)),
         "cpi": loop.integral_current(f, pumped(measured["cpi_white"], measured["cpi_flicker"], duty)(f)),
         "cpp": loop.proportional_current(f, pumped(measured["cpp_white"], measured["cpp_flicker"], duty)(f)),
@@ -288,12 +300,14 @@ def budget(measured, loop, params, temp, frequencies=None):
     shares = {name: jitter_ps(f, phase_l[name])**2 / jitter**2 for name in SOURCES}
 
     # the oscillator alone: ring and converter, which is also the power counted
-    oscillator = free + converter(f) * loop.kvi**2 / f**2 / 2
+    oscillator = free + converter(f) / f**2 / 2
     at_offset = float(np.interp(np.log(FOM_OFFSET), np.log(f), oscillator))
     power = float(measured["ring_power"]) + float(measured["converter_power"])
     ring_alone = figure_of_merit(float(np.interp(np.log(FOM_OFFSET), np.log(f), free)), f0,
                                  float(measured["ring_power"]))
-    return {"fom_ring_db": ring_alone, "frequencies": f, "l": phase_l, "total": total, "free": oscillator, "rj_ps": jitter, "shares": shares,
+    vctl_density = {name: math.sqrt(float(converter(offset))) for name, offset in VCTL_OFFSETS.items()}
+    return {"fom_ring_db": ring_alone, "frequencies": f, "l": phase_l, "total": total, "free": oscillator,
+            "rj_ps": jitter, "shares": shares, "vctl_density": vctl_density,
             "fom_db": figure_of_merit(at_offset, f0, power), "l_offset": at_offset, "power": power,
             "diffusion": diffusion, "slow": slow, "duty": duty, "edge_variance": edge_variance, "edge_delay": delays}
 
@@ -411,27 +425,16 @@ def load_fit():
     return module
 
 
-def ring_body(vdd, band, fraction):
+def ring_core(vdd, band):
     bits = [(band >> shift & 1) * vdd for shift in (2, 1, 0)]
     return f"""
-vring vddr 0 {vdd}
-vconv vddc 0 {vdd}
 vload vddl 0 {vdd}
-ibias vddc nbias 10u
-xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
-vmid vmid 0 {vdd / 2}
-vint vint_s 0 {fraction * vdd:.6f}
-rint vint_s vint 1k
-vprop vprop_s 0 {vdd / 2}
-rprop vprop_s vprop 1k
 vb2 band2_s 0 {bits[0]:g}
 vb1 band1_s 0 {bits[1]:g}
 vb0 band0_s 0 {bits[2]:g}
 rb2 band2_s band2 1k
 rb1 band1_s band1 1k
 rb0 band0_s band0 1k
-xconv vddc 0 vint vprop vmid nbias vcn vcp vctl
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
 xring vddr 0 vcn vcp band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
 * the ring's next stages as in the top level
@@ -441,6 +444,94 @@ xoutput p2 n2 vddl 0 output_load
 
 .ic v(p0)={vdd} v(n0)=0 v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}
 """
+
+
+def ring_body(vdd, band, fraction, nbias, vmid):
+    """The ring on the converter, nbias and vmid at the bias block's levels and vprop at rest."""
+    return f"""
+vring vddr 0 {vdd}
+vconv vddc 0 {vdd}
+vnbias nbias 0 {nbias:.6f}
+vmid vmid 0 {vmid:.6f}
+vhold hold 0 0
+vint vint_s 0 {fraction * vdd:.6f}
+rint vint_s vint 1k
+vprop vprop_s 0 {vmid:.6f}
+rprop vprop_s vprop 1k
+xconv vddc 0 vint vprop nbias hold vcn vcp vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
+""" + ring_core(vdd, band)
+
+
+def forced_ring_body(vdd, band, vcn, vcp):
+    return f"""
+vring vddr 0 {vdd}
+vcn vcn 0 {vcn:.6f}
+vcp vcp 0 {vcp:.6f}
+""" + ring_core(vdd, band)
+
+
+def converter_body(vdd, fraction, vprop):
+    return f"""
+vdd vdd 0 {vdd}
+vint vint 0 dc {fraction * vdd:.6f} ac 1
+vprop vprop 0 {vprop:.6f}
+vhold hold 0 0
+xconv vdd 0 vint vprop nbias hold vcn vcp vctl
+xwlconv vint vprop nbias hold vcn vcp 0 wl_vctl
+"""
+
+
+def bias_block(vdd):
+    """The bias block with its loads and one reading device on each current output."""
+    return f"""
+ven ensrc 0 {vdd}
+ren ensrc en 500
+xbias vdd 0 en nbias pbias iref vtl vmid vth bias
+xwlbias nbias pbias iref vtl vmid vth en 0 wl_bias
+vnread nread 0 0.6
+vpread pread 0 0.6
+viread iread 0 0.6
+xmnread nread nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xmpread pread pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmiread iread iref 0 0 sg13_lv_nmos w=2u l=2u ng=1
+"""
+
+
+def frequency_sum(vcn_slope, vcp_slope, scale=FREQUENCY_SCALE):
+    """The ring's frequency as the converter's outputs move it, in units of scale, at node fsum."""
+    return f"""
+efreqn fsum fpart vcn 0 {vcn_slope / scale:.6e}
+efreqp fpart 0 vcp 0 {vcp_slope / scale:.6e}
+"""
+
+
+LEVELS = ["op", "let nbias_now = v(nbias)", "let vmid_now = v(vmid)",
+          "echo \"nbias_v = $&nbias_now\"", "echo \"vmid_v = $&vmid_now\""]
+
+
+def rising_frequency(data, after, name):
+    """Frequency of p0 - n0 from its rising crossings after a time."""
+    rising = waveform.crossings(data["time"], data["v(p0)-v(n0)"], 0.0, "rising")
+    rising = rising[rising > after]
+    if len(rising) < 4:
+        raise NoiseError(f"{name}: the ring gave {len(rising)} rising crossings after {after * 1e9:g} ns")
+    return (len(rising) - 1) / (rising[-1] - rising[0]), rising
+
+
+def frequency_noise(sweep, scale=FREQUENCY_SCALE):
+    """Frequency density (Hz^2/Hz) at the oscillator from a .noise sweep of fsum, and the deck's
+    Kvi (Hz/V), its gain from vint at the sweep's lowest frequency."""
+    frequencies, output, referred_input = sweep
+    if output[0] <= 0 or referred_input[0] <= 0:
+        raise NoiseError("a .noise sweep of the converter starts at zero")
+    return frequencies, output * scale**2, scale * math.sqrt(output[0] / referred_input[0])
+
+
+def vint_density(measured, offset):
+    """The converter's frequency noise referred to vint through the deck's Kvi (V/sqrt(Hz))."""
+    density = interpolated(measured["vctl_frequencies"], measured["vctl_hz"])(offset)
+    return math.sqrt(float(density)) / measured["vctl_kvi"]
 
 
 PHASES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
@@ -458,8 +549,8 @@ def noise_sweep(output, source, plot, name):
             f"setplot noise{plot}", f"wrdata {name}.dat onoise_spectrum inoise_spectrum"]
 
 
-def read_sweep(runner, name):
-    path = runner.folder / f"{name}.dat"
+def read_sweep(folder, name):
+    path = pathlib.Path(folder) / f"{name}.dat"
     try:
         data = waveform.read_wrdata(path)
     except ValueError as error:
@@ -495,21 +586,30 @@ class Measurement:
     def step(self, frequency):
         return 1 / (STEPS_PER_CYCLE * frequency)
 
+    def read_levels(self, text, name):
+        levels = fitting.read_figures(text, ["nbias_v", "vmid_v"], name)
+        if not 0.2 < levels["nbias_v"] < self.vdd - 0.2 or abs(levels["vmid_v"] / self.vdd - 0.5) > 0.02:
+            raise NoiseError(f"{name}: the bias block sits at nbias {levels['nbias_v']:.3f} V,"
+                             f" vmid {levels['vmid_v']:.3f} V")
+        return levels["nbias_v"], levels["vmid_v"]
+
+    # nbias and vmid of the bias block, which every deck then takes
+    def bias_levels(self, params):
+        _, fraction = operating_point(params, self.temp)
+        body = converter_body(self.vdd, fraction, self.vdd / 2) + bias_block(self.vdd)
+        self.nbias, self.vmid = self.read_levels(self.run("noise_bias", body, LEVELS), "noise_bias")
+        self.result.update(nbias_v=self.nbias, vmid_v=self.vmid)
+
     # band and vint near 600 MHz, then one free-running look at the crossings
     def probe(self, params, source):
         band, fraction = operating_point(params, self.temp)
         self.result.update(table=str(source), band=band, table_fraction=fraction)
         slot = params_slot(params, self.temp)
         for attempt in range(3):
-            self.run(f"noise_probe{attempt}", ring_body(self.vdd, band, fraction),
+            self.run(f"noise_probe{attempt}", ring_body(self.vdd, band, fraction, self.nbias, self.vmid),
                      [f"tran {self.step(TARGET_HZ):.4e} {PROBE_STOP:.4e} 0 {self.step(TARGET_HZ):.4e}",
                       f"wrdata noise_probe{attempt}.dat v(p0)-v(n0) v(p0)"])
-            data = self.data(f"noise_probe{attempt}")
-            rising = waveform.crossings(data["time"], data["v(p0)-v(n0)"], 0.0, "rising")
-            rising = rising[rising > 4e-9]
-            if len(rising) < 4:
-                raise NoiseError(f"noise_probe{attempt}: the ring gave {len(rising)} rising crossings after 4 ns")
-            frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+            frequency, rising = rising_frequency(self.data(f"noise_probe{attempt}"), 4e-9, f"noise_probe{attempt}")
             if abs(frequency / TARGET_HZ - 1) < 0.01:
                 break
             slope = (ring_frequency(params, slot, band, fraction + 0.01)
@@ -537,7 +637,7 @@ class Measurement:
         stop = times[-1] + KICK_SPACING * period
         nodes = {name: ([t for t, entry in zip(times, plan) if entry[0] == name],
                         [KICK_CHARGE * entry[2] for entry in plan if entry[0] == name]) for name in ("p0", "n0")}
-        body = ring_body(self.vdd, band, fraction) + f"""
+        body = ring_body(self.vdd, band, fraction, self.nbias, self.vmid) + f"""
 vkickp kickp 0 {pwl_kicks(*nodes['p0'])}
 vkickn kickn 0 {pwl_kicks(*nodes['n0'])}
 gkickp 0 p0 kickp 0 0
@@ -593,6 +693,28 @@ gkickn 0 n0 kickn 0 0
                                       "vcp": float(np.mean(free["v(vcp)"][window]))}
         self.band, self.fraction = band, fraction
 
+    # the ring's frequency against vcn and vcp, each moved both ways from its mean in turn
+    def slopes(self):
+        points = self.result["bias_points"]
+        vcn, vcp = points["vcn"], points["vcp"]
+        moves = [(0.0, 0.0), (SLOPE_STEP, 0.0), (-SLOPE_STEP, 0.0), (0.0, SLOPE_STEP), (0.0, -SLOPE_STEP)]
+        step = self.step(self.result["f0"])
+        control = []
+        for index, (vcn_move, vcp_move) in enumerate(moves):
+            control += [f"alter vcn dc = {vcn + vcn_move:.6f}", f"alter vcp dc = {vcp + vcp_move:.6f}",
+                        f"tran {step:.4e} {SLOPE_STOP:.4e} 0 {step:.4e}",
+                        f"wrdata noise_slope{index}.dat v(p0)-v(n0)", "destroy all"]
+        self.run("noise_slopes", forced_ring_body(self.vdd, self.band, vcn, vcp), control)
+        centre, vcn_up, vcn_down, vcp_up, vcp_down = [
+            rising_frequency(self.data(f"noise_slope{index}"), SLOPE_SKIP, f"noise_slope{index}")[0]
+            for index in range(len(moves))]
+        if abs(centre / self.result["f0"] - 1) > 0.03:
+            raise NoiseError(f"noise_slopes: the ring on vcn and vcp held at their means runs at"
+                             f" {centre / 1e6:.1f} MHz, on the converter at {self.result['f0'] / 1e6:.1f} MHz")
+        self.result["slopes"] = {"centre_hz": float(centre), "step_v": SLOPE_STEP,
+                                 "vcn_hz_per_v": float(vcn_up - vcn_down) / (2 * SLOPE_STEP),
+                                 "vcp_hz_per_v": float(vcp_up - vcp_down) / (2 * SLOPE_STEP)}
+
     def nodes(self):
         points = self.result["bias_points"]
         bits = [(self.band >> shift & 1) * self.vdd for shift in (2, 1, 0)]
@@ -621,66 +743,34 @@ hsense sense 0 vfp0 1
         capacitance = fitting.read_figures(text, [f"cnode{index}" for index in range(BIAS_POINTS)], "noise_nodes")
         white, flicker = [], []
         for index in range(BIAS_POINTS):
-            frequencies, density, _ = read_sweep(self.runner, f"noise_node{index}")
+            frequencies, density, _ = read_sweep(self.folder, f"noise_node{index}")
             level, coefficient = white_and_flicker(frequencies, density)
             white.append(level)
             flicker.append(coefficient)
         self.result.update(node_white=white, node_flicker=flicker,
                            node_capacitance=float(np.mean(list(capacitance.values()))))
 
+    # the frequency noise of the converter from one .noise run of the weighted sum of vcn and
+    # vcp, so that the correlation of their noise counts; on the bias block, then on its levels
     def converter(self):
-        vdd = self.vdd
-        common = f"""
-vdd vdd 0 {vdd}
-vint vint 0 dc {self.fraction * vdd:.6f} ac 1
-vprop vprop 0 {vdd / 2}
-xconv vdd 0 vint vprop vmid nbias vcn vcp vctl
-xwlconv vint vprop vmid nbias vcn vcp 0 wl_vctl
-"""
-        whole = common + f"""
-ven ensrc 0 {vdd}
-ren ensrc en 500
-xbias vdd 0 en nbias pbias iref vtl vmid vth bias
-xwlbias nbias pbias iref vtl vmid vth en 0 wl_bias
-vnread nread 0 0.6
-vpread pread 0 0.6
-viread iread 0 0.6
-xmnread nread nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xmpread pread pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xmiread iread iref 0 0 sg13_lv_nmos w=2u l=2u ng=1
-"""
-        control = ["op", "let nbias_now = v(nbias)", "let vmid_now = v(vmid)",
-                   "echo \"nbias_v = $&nbias_now\"", "echo \"vmid_v = $&vmid_now\""]
-        control += noise_sweep("v(vcn)", "vint", 1, "noise_vctl_bias_vcn")
-        control += noise_sweep("v(vcp)", "vint", 3, "noise_vctl_bias_vcp")
-        text = self.run("noise_vctl_bias", whole, control)
-        levels = fitting.read_figures(text, ["nbias_v", "vmid_v"], "noise_vctl_bias")
-        if not 0.2 < levels["nbias_v"] < vdd - 0.2 or abs(levels["vmid_v"] / vdd - 0.5) > 0.02:
-            raise NoiseError(f"noise_vctl_bias: the bias block sits at nbias {levels['nbias_v']:.3f} V,"
-                             f" vmid {levels['vmid_v']:.3f} V")
-
-        # the same converter on noiseless copies of the bias block's outputs
+        slopes = self.result["slopes"]
+        common = (converter_body(self.vdd, self.fraction, self.vmid)
+                  + frequency_sum(slopes["vcn_hz_per_v"], slopes["vcp_hz_per_v"]))
+        text = self.run("noise_vctl_bias", common + bias_block(self.vdd),
+                        LEVELS + noise_sweep("v(fsum)", "vint", 1, "noise_vctl_bias"))
+        nbias, vmid = self.read_levels(text, "noise_vctl_bias")
+        if abs(nbias - self.nbias) > 2e-3 or abs(vmid - self.vmid) > 2e-3:
+            raise NoiseError(f"noise_vctl_bias: nbias {nbias:.4f} V and vmid {vmid:.4f} V, against"
+                             f" {self.nbias:.4f} and {self.vmid:.4f} V in the ring's decks")
         alone = common + f"""
-vnbias nbias 0 {levels['nbias_v']:.6f}
-vmid vmid 0 {levels['vmid_v']:.6f}
+vnbias nbias 0 {self.nbias:.6f}
+vmid vmid 0 {self.vmid:.6f}
 """
-        control = (noise_sweep("v(vcn)", "vint", 1, "noise_vctl_vcn")
-                   + noise_sweep("v(vcp)", "vint", 3, "noise_vctl_vcp"))
-        self.run("noise_vctl", alone, control)
-        sweeps = [read_sweep(self.runner, name) for name in
-                  ("noise_vctl_bias_vcn", "noise_vctl_bias_vcp", "noise_vctl_vcn", "noise_vctl_vcp")]
-        frequencies = sweeps[0][0]
-
-        # referred to vint through the gain at the lowest frequency, where Kvi holds; the
-        # converter's own roll-off would otherwise lift the referred noise above its poles
-        def referred(sweep):
-            _, output, referred_input = sweep
-            return output * referred_input[0] / output[0]
-
-        both = np.maximum(referred(sweeps[0]), referred(sweeps[1]))
-        own = np.maximum(referred(sweeps[2]), referred(sweeps[3]))
-        self.result.update(vctl_frequencies=frequencies.tolist(), vctl_vint=own.tolist(),
-                           bias_vint=np.maximum(both - own, both * 1e-6).tolist(), nbias_v=levels["nbias_v"])
+        self.run("noise_vctl", alone, noise_sweep("v(fsum)", "vint", 1, "noise_vctl"))
+        frequencies, both, _ = frequency_noise(read_sweep(self.folder, "noise_vctl_bias"))
+        _, own, kvi = frequency_noise(read_sweep(self.folder, "noise_vctl"))
+        self.result.update(vctl_frequencies=frequencies.tolist(), vctl_hz=own.tolist(), vctl_kvi=kvi,
+                           bias_hz=np.maximum(both - own, both * 1e-6).tolist())
 
     def filter_and_pumps(self):
         vdd = self.vdd
@@ -728,11 +818,11 @@ vlint LINT 0 {mid}
                    + noise_sweep("v(LPROP)", "vdd", 5, "noise_lpf"))
         self.run("noise_pumps", body, control)
         for name in ("cpi", "cpp"):
-            frequencies, density, _ = read_sweep(self.runner, f"noise_{name}")
+            frequencies, density, _ = read_sweep(self.folder, f"noise_{name}")
             white, flicker = white_and_flicker(frequencies, density)
             self.result[f"{name}_white"] = white
             self.result[f"{name}_flicker"] = flicker
-        frequencies, density, _ = read_sweep(self.runner, "noise_lpf")
+        frequencies, density, _ = read_sweep(self.folder, "noise_lpf")
         self.result.update(lpf_frequencies=frequencies.tolist(), lpf_vprop=density.tolist())
 
 
@@ -752,8 +842,9 @@ def measure(folder):
     started = time.time()
     job = Measurement(fit, corner, folder)
     params, source = committed_params(corner.name)
+    job.bias_levels(params)
     job.kicks(*job.probe(params, source.relative_to(ROOT)))
-    for step in (job.nodes, job.converter, job.filter_and_pumps):
+    for step in (job.slopes, job.nodes, job.converter, job.filter_and_pumps):
         (folder / "partial.json").write_text(json.dumps(job.result) + "\n")
         step()
     job.result["deck_seconds"] = time.time() - started

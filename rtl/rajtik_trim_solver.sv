@@ -16,13 +16,13 @@ module rajtik_trim_solver #(
 
   localparam int ACC_WIDTH = COUNT_WIDTH + 15;
 
-  // 21 units at code 6 times D* = 0.39·16·N, all scaled by 100
+  // 21 units at code 6 times D* = 0.465·16·N, all scaled by 100
   logic signed [ACC_WIDTH-1:0] target;
   always_comb
     case (mode)
-      2'b01:   target = 131040;
-      2'b10:   target = 157248;
-      default: target = 104832;
+      2'b01:   target = 156240;
+      2'b10:   target = 187488;
+      default: target = 124992;
     endcase
 
   logic signed [ACC_WIDTH-1:0] difference;

@@ -18,8 +18,8 @@ xlpf VDD VSS VINT VPROP lpf
 xwllpf VINT VPROP VSS wl_lpf
 
 * oscillator
-xvctl VDD VSS VINT VPROP VMID NBIAS VCN VCP vctl
-xwlvctl VINT VPROP VMID NBIAS VCN VCP VSS wl_vctl
+xvctl VDD VSS VINT VPROP NBIAS HOLD VCN VCP vctl
+xwlvctl VINT VPROP NBIAS HOLD VCN VCP VSS wl_vctl
 xring VDD VSS VCN VCP BAND2 BAND1 BAND0 P0 P1 P2 P3 N0 N1 N2 N3 ring
 
 * feedback divider and monitor tap

@@ -12,8 +12,8 @@ MODEL = ROOT / "model"
 
 def run_model(tmp_path, bench, params=MODEL, plusargs=()):
     compiled = tmp_path / "bench.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(params), "-I", str(MODEL), "-o", str(compiled),
-                           "-c", str(MODEL / "sources.f"), str(MODEL / bench)],
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-I", str(params), "-I", str(MODEL),
+                           "-o", str(compiled), "-c", str(MODEL / "sources.f"), str(MODEL / bench)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
     if done.returncode != 0:
         return done
@@ -25,6 +25,13 @@ def test_every_check_fires_once(tmp_path):
     done = run_model(tmp_path, "tb_checks.sv")
     assert done.returncode == 0, done.stderr
     assert "mismatches = 0" in done.stdout, done.stdout
+
+
+def test_converter_filters_follow_hold(tmp_path):
+    done = run_model(tmp_path, "tb_filters.sv")
+    assert done.returncode == 0, done.stderr
+    assert "mismatches = 0" in done.stdout, done.stdout
+    assert len(re.findall(r"^ok ", done.stdout, re.M)) == 12, done.stdout
 
 
 def test_band_frequencies_follow_the_fit(tmp_path):

@@ -2,7 +2,8 @@ import pathlib
 
 import pytest
 
-from rajtik.modelrun import assertion_lines, compile_bench, read_log, run_bench
+from rajtik.modelrun import (BenchLog, assertion_lines, compile_bench, read_log, run_bench,
+                             settled_start_lines)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -72,3 +73,37 @@ def test_failed_simulation_fails(tmp_path):
     broken.write_text("not a vvp file\n")
     with pytest.raises(RuntimeError, match="exited with"):
         run_bench(broken, tmp_path / "broken.log", {"case": "closed"})
+
+
+def start(name, band=5, trim=10, outcome="lock", settled=False, divide=12, temp=27.0):
+    log = BenchLog()
+    log.values = {"vdd": 1.2, "filters_settled": 1.0} if settled else {"vdd": 1.2}
+    return {"name": name, "divide": divide, "temp": temp, "outcome": outcome, "band": band, "trim": trim,
+            "band_fail": 0, "trim_fail": 0, "cold_start_us": 21.87, "log": log}
+
+
+def test_settled_start_equal():
+    lines = settled_start_lines([start("cold_n12_t27"), start("cold_n8_t27", band=1, divide=8)],
+                                [start("settled_n12", settled=True), start("settled_n8", band=1, divide=8,
+                                                                          settled=True)])
+    assert lines[-1] == "settled_start_mismatches = 0"
+    assert lines[1] == ("# N = 12, 27 C: cold band 5, trim 10, lock 21.87 us;"
+                        " settled band 5, trim 10, lock 21.87 us; equal")
+
+
+@pytest.mark.parametrize("settled, message", [
+    (start("settled_n12", trim=11, settled=True), "differ: trim 10 against 11"),
+    (start("settled_n12", band=4, settled=True), "differ: band 5 against 4"),
+    (start("settled_n12"), "settled_n12 did not start with settled filters"),
+    (start("settled_n12", outcome="no_lock", settled=True), "settled start: no_lock"),
+    (start("settled_n12", temp=125.0, settled=True), "no cold start at the same N and temperature"),
+])
+def test_settled_start_differs(settled, message):
+    lines = settled_start_lines([start("cold_n12_t27")], [settled])
+    assert message in lines[1]
+    assert lines[-1] == "settled_start_mismatches = 1"
+
+
+def test_settled_start_needs_a_run():
+    with pytest.raises(ValueError, match="no start with settled filters"):
+        settled_start_lines([start("cold_n12_t27")], [])

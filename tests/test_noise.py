@@ -114,6 +114,110 @@ def test_edge_timing_inside_the_bandwidth():
     assert loop().edge_timing(f, variance, F0)[0] == pytest.approx(expected, rel=1e-3)
 
 
+# a loop with the integral path and the ripple pole far outside the band, so that
+# G = a/(j f) and every source inside it is shaped by f^2/(f^2 + a^2)
+
+KVI, KVP, IP, C1, RP = 800e6, 1600e6, 10e-6, 12e-12, 7e3
+CORNER_HZ = KVP * IP * RP / (2 * np.pi * 12)
+QUIET = 1e-40
+DUTY = 0.025
+DELAYS = ("PFD_UP_DELAY_S", "PFD_DN_DELAY_S", "D2S_RISE_S", "DIV2_DELAY_S", "CNT_DELAY_S")
+
+
+def first_order_loop():
+    return noise.Loop(kvi=KVI, kvp=KVP, ii=1e-15, ip=IP, c1=C1, rp=RP, c2=1e-20, delay=0.0)
+
+
+def quiet_measured(**changes):
+    sweep = list(np.logspace(3, 9, 31))
+    phases = list(cycle(32))
+    measured = {"f0": F0, "phases": phases, "sensitivity": [1e3] * 32, "bias_points": {"phases": phases},
+                "node_white": [QUIET] * 32, "node_flicker": [0.0] * 32,
+                "vctl_frequencies": sweep, "vctl_hz": [QUIET] * 31, "bias_hz": [QUIET] * 31,
+                "lpf_frequencies": sweep, "lpf_vprop": [QUIET] * 31,
+                "cpi_white": 0.0, "cpi_flicker": 0.0, "cpp_white": 0.0, "cpp_flicker": 0.0,
+                "ring_power": 1e-3, "converter_power": 2e-3}
+    measured.update(changes)
+    return measured
+
+
+def budget_params(delay=0.0):
+    return {"temps": [27.0], "checks": {"pfd_bothon_s": [DUTY / noise.F_REF]},
+            "by_temp": {name: [delay] for name in DELAYS}}
+
+
+def band_integral():
+    """Integral of 1/(f^2 + a^2) over the band."""
+    return (math.atan(noise.BAND_HIGH / CORNER_HZ) - math.atan(noise.BAND_LOW / CORNER_HZ)) / CORNER_HZ
+
+
+def jitter_of(phase_area):
+    """rms jitter (ps) from the integral of the one-sided phase density."""
+    return math.sqrt(phase_area) / (2 * np.pi * F0) * 1e12
+
+
+def ring_diffusion(h, white):
+    return 8 * h**2 * white / 2
+
+
+def known_source(name):
+    """Changes to the quiet budget that switch one source on, and its phase variance in the band."""
+    pole = (1 / noise.BAND_LOW - 1 / noise.BAND_HIGH - band_integral()) / CORNER_HZ**2
+    cases = {
+        "vctl": ({"vctl_hz": [400.0] * 31}, 400.0 * band_integral()),
+        "bias": ({"bias_hz": [90.0] * 31}, 90.0 * band_integral()),
+        "rp": ({"lpf_vprop": [1e-16] * 31}, KVP**2 * 1e-16 * band_integral()),
+        "cpp": ({"cpp_white": 1e-23}, (KVP * RP)**2 * DUTY * 1e-23 * band_integral()),
+        "cpi": ({"cpi_white": 1e-23}, (KVI / (2 * np.pi * C1))**2 * DUTY * 1e-23 * pole),
+        "ring": ({"node_white": [1e-22] * 32}, 2 * F0**2 * ring_diffusion(1e3, 1e-22) * band_integral()),
+    }
+    return cases[name]
+
+
+@pytest.mark.parametrize("name", ["vctl", "bias", "rp", "cpp", "cpi", "ring"])
+def test_each_source_through_a_first_order_loop(name):
+    changes, phase_area = known_source(name)
+    result = noise.budget(quiet_measured(**changes), first_order_loop(), budget_params(), 27.0)
+    assert result["rj_ps"] == pytest.approx(jitter_of(phase_area), rel=0.01)
+    assert result["shares"][name] == pytest.approx(1, abs=1e-3)
+
+
+def test_detector_edges_follow_the_loop_beside_the_ring():
+    delay = 100e-12
+    diffusion = ring_diffusion(1e3, 1e-22)
+    ring = 2 * F0**2 * diffusion * band_integral()
+    edges = (2 * np.pi * F0)**2 * 2 * diffusion * 5 * delay / noise.F_REF * CORNER_HZ**2 * band_integral()
+    result = noise.budget(quiet_measured(node_white=[1e-22] * 32), first_order_loop(), budget_params(delay), 27.0)
+    assert result["rj_ps"] == pytest.approx(jitter_of(ring + edges), rel=0.01)
+    assert result["shares"]["edges"] == pytest.approx(edges / (ring + edges), rel=0.01)
+
+
+def test_figure_of_merit_of_the_ring_with_the_converter():
+    diffusion = ring_diffusion(1e3, 1e-22)
+    measured = quiet_measured(node_white=[1e-22] * 32, vctl_hz=[400.0] * 31)
+    result = noise.budget(measured, first_order_loop(), budget_params(), 27.0)
+    ring = F0**2 * diffusion / 1e12
+    converter = 400.0 / (2 * 1e12)
+    assert result["fom_db"] == pytest.approx(
+        10 * math.log10(ring + converter) - 20 * math.log10(F0 / 1e6) + 10 * math.log10(3), abs=0.01)
+    assert result["fom_ring_db"] == pytest.approx(10 * math.log10(ring) - 20 * math.log10(F0 / 1e6), abs=0.01)
+    assert result["vctl_density"]["1m"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_converter_sweep_gives_its_frequency_noise_and_vint_density():
+    # 800 MHz/V with a pole at 50 MHz, written in GHz; 400 (1 + 1 MHz/f) Hz^2/Hz at the oscillator
+    frequencies, density, kvi = noise.frequency_noise(noise.read_sweep(CASES, "vctl_sweep"))
+    assert kvi == pytest.approx(800e6, rel=1e-6)
+    measured = {"vctl_frequencies": frequencies, "vctl_hz": density, "vctl_kvi": kvi}
+    assert noise.interpolated(frequencies, density)(1e6) == pytest.approx(800.0, rel=1e-6)
+    assert noise.vint_density(measured, 1e6) == pytest.approx(math.sqrt(800.0) / 800e6, rel=1e-6)
+
+    # referred through the gain at the lowest frequency, not the rolled-off gain of each point
+    assert noise.vint_density(measured, 1e8) == pytest.approx(math.sqrt(404.0) / 800e6, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.read_sweep(CASES, "missing")
+
+
 def test_figure_of_merit():
     assert noise.figure_of_merit(1e-9, 600e6, 2e-3) == pytest.approx(-90 - 20 * math.log10(600) + 10 * math.log10(2))
 

@@ -122,13 +122,13 @@ C {lab_pin.sym} 1980 520 0 0 {name=l80 lab=NDG}
 C {lab_pin.sym} 2020 550 0 1 {name=l81 lab=S14}
 C {lab_pin.sym} 2020 520 0 1 {name=l82 lab=VSS}
 T {7 fingers of 2u/8u, 1 ua each at trim 6, wide for a low saturation voltage} 2060 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=8u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l83 lab=SD}
 C {lab_pin.sym} -20 780 0 0 {name=l84 lab=NDG}
 C {lab_pin.sym} 20 810 0 1 {name=l85 lab=S15}
 C {lab_pin.sym} 20 780 0 1 {name=l86 lab=VSS}
-T {2 fingers, 2 ua at trim 6} 60 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=M16 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3 fingers, 3 ua at trim 6} 60 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=M16 l=8u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 1 {name=l87 lab=PUG}
 C {lab_pin.sym} 380 780 0 0 {name=l88 lab=NDG}
 C {lab_pin.sym} 420 810 0 1 {name=l89 lab=S16}
@@ -138,21 +138,21 @@ C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=R1 w=3.5u l=195u b=0 m=1 model=rppd bod
 C {lab_pin.sym} 800 750 0 0 {name=l91 lab=S14}
 C {lab_pin.sym} 800 810 0 0 {name=l92 lab=VSS}
 T {100 kohm for each finger, 0.1 v at 1 ua, cuts the strong nmos dibl by about four} 860 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=R2 w=1u l=191u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=R2 w=1.5u l=191u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1200 750 0 0 {name=l93 lab=S15}
 C {lab_pin.sym} 1200 810 0 0 {name=l94 lab=VSS}
 T {2 percent short, centres down on up at vmid where the up copy sees more drain voltage} 1260 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=R3 w=1u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=R3 w=1.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1600 750 0 0 {name=l95 lab=S16}
 C {lab_pin.sym} 1600 810 0 0 {name=l96 lab=VSS}
 T {same as R1 per finger} 1660 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M17 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M17 l=4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 810 0 1 {name=l97 lab=PUG}
 C {lab_pin.sym} 1980 780 0 0 {name=l98 lab=PUG}
 C {lab_pin.sym} 2020 750 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2020 780 0 1 {name=l100 lab=VDD}
 T {4u/4u fingers, 1 ua each} 2060 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M18 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M18 l=4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l101 lab=SU}
 C {lab_pin.sym} -20 1040 0 0 {name=l102 lab=PUG}
 C {lab_pin.sym} 20 1010 0 1 {name=l103 lab=VDD}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1620 1010 0 1 {name=l117 lab=VINT}
 C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=DN}
 C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=SD}
 C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=VSS}
-T {small, drop under 20 mv at the window edge} 1660 980 0 0 0.2 0.2 {}
+T {small, drop under 25 mv at the window edge} 1660 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l121 lab=VDUM}
 C {lab_pin.sym} 1980 1040 0 0 {name=l122 lab=UP}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 420 1270 0 1 {name=l129 lab=TAIL}
 C {lab_pin.sym} 380 1300 0 0 {name=l130 lab=IREF}
 C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
-T {tail 15 ua, as in the cpp, holds the follower offset near 4 mv at ff and 125 c} 460 1240 0 0 0.2 0.2 {}
+T {tail 15 ua, holds the follower offset near 4 mv at ff and 125 c} 460 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=PAIRA}
 C {lab_pin.sym} 780 1300 0 0 {name=l134 lab=VINT}

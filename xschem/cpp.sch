@@ -112,13 +112,13 @@ C {lab_pin.sym} 1580 520 0 0 {name=l72 lab=NDG}
 C {lab_pin.sym} 1620 550 0 1 {name=l73 lab=S14}
 C {lab_pin.sym} 1620 520 0 1 {name=l74 lab=VSS}
 T {7 fingers of 2u/8u, 1 ua each at trim 6, wide for a low saturation voltage} 1660 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M15 l=8u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M15 l=8u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 1 {name=l75 lab=SD}
 C {lab_pin.sym} 1980 520 0 0 {name=l76 lab=NDG}
 C {lab_pin.sym} 2020 550 0 1 {name=l77 lab=S15}
 C {lab_pin.sym} 2020 520 0 1 {name=l78 lab=VSS}
-T {10 fingers, 10 ua at trim 6} 2060 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M16 l=8u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 fingers, 24 ua at trim 6} 2060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M16 l=8u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l79 lab=PUG}
 C {lab_pin.sym} -20 780 0 0 {name=l80 lab=NDG}
 C {lab_pin.sym} 20 810 0 1 {name=l81 lab=S16}
@@ -128,21 +128,21 @@ C {sg13g2_pr/rppd.sym} 400 780 0 0 {name=R1 w=3.5u l=97.5u b=0 m=1 model=rppd bo
 C {lab_pin.sym} 400 750 0 0 {name=l83 lab=S14}
 C {lab_pin.sym} 400 810 0 0 {name=l84 lab=VSS}
 T {50 kohm for each finger, half of cpi, keeps the down source saturated at vmid - 0.3 v} 460 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=R2 w=5u l=95.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=R2 w=12u l=95.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l85 lab=S15}
 C {lab_pin.sym} 800 810 0 0 {name=l86 lab=VSS}
 T {2 percent short, centres down on up at vmid where the up copy sees more drain voltage} 860 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=R3 w=5u l=97.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=R3 w=12u l=97.5u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1200 750 0 0 {name=l87 lab=S16}
 C {lab_pin.sym} 1200 810 0 0 {name=l88 lab=VSS}
 T {same as R1 per finger} 1260 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=M17 l=4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=M17 l=4u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 1 {name=l89 lab=PUG}
 C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=PUG}
 C {lab_pin.sym} 1620 750 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1620 780 0 1 {name=l92 lab=VDD}
 T {4u/4u fingers, 1 ua each} 1660 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M18 l=4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M18 l=4u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 810 0 1 {name=l93 lab=SU}
 C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=PUG}
 C {lab_pin.sym} 2020 750 0 1 {name=l95 lab=VDD}
@@ -204,12 +204,12 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1300 0 0 {name=x2 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 1160 1300 0 0 {name=l131 lab=FDN}
 C {lab_pin.sym} 1240 1300 0 1 {name=l132 lab=FDNB}
 T {minimum, static} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=M30 l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=M30 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l133 lab=TAIL}
 C {lab_pin.sym} 1580 1300 0 0 {name=l134 lab=IREF}
 C {lab_pin.sym} 1620 1330 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1620 1300 0 1 {name=l136 lab=VSS}
-T {tail 15 ua, sinks a whole steered current} 1660 1240 0 0 0.2 0.2 {}
+T {tail 40 ua, sinks a whole steered current at trim 15} 1660 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1270 0 1 {name=l137 lab=OA}
 C {lab_pin.sym} 1980 1300 0 0 {name=l138 lab=VPROP}
@@ -222,13 +222,13 @@ C {lab_pin.sym} -20 1560 0 0 {name=l142 lab=VDUM}
 C {lab_pin.sym} 20 1590 0 1 {name=l143 lab=TAIL}
 C {lab_pin.sym} 20 1560 0 1 {name=l144 lab=VSS}
 T {same as M31} 60 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=M33 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=M33 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1590 0 1 {name=l145 lab=OA}
 C {lab_pin.sym} 380 1560 0 0 {name=l146 lab=OA}
 C {lab_pin.sym} 420 1530 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 420 1560 0 1 {name=l148 lab=VDD}
-T {mirror load, l=1u for gain} 460 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=M34 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, l=1u for gain, wide so vdum follows to vmid + 0.3 v on the 40 ua tail} 460 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=M34 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1590 0 1 {name=l149 lab=VDUM}
 C {lab_pin.sym} 780 1560 0 0 {name=l150 lab=OA}
 C {lab_pin.sym} 820 1530 0 1 {name=l151 lab=VDD}

@@ -32,7 +32,7 @@ C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=1u l=53.8u b=0 m=1 model=rppd body=
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=VPROP}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=VSS}
 T {same as R1, so vprop rests at vmid} 2060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C5 w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C5 w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l17 lab=VPROP}
 C {lab_pin.sym} 0 290 0 0 {name=l18 lab=VSS}
-T {2.4 pf} 60 200 0 0 0.2 0.2 {}
+T {1.95 pf, about 2.1 with the converter input for fp near 6 fc} 60 200 0 0 0.2 0.2 {}

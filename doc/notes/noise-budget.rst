@@ -17,8 +17,12 @@ The band and vint for 600 MHz come from the committed ring table of the
 corner (``model/params.json`` at typ, ``model/corners/<corner>/`` otherwise),
 with vint as near vmid as the bands allow, at the corner's temperature. The
 ring, the converter and the ring's next stages are placed as in the ring
-fit. A 12 ns probe run checks the frequency and moves vint once by the
-table's slope if it is more than 1 % off.
+fit, except for the converter's bias. An operating point of the bias block
+on the converter comes first, and every deck of the budget takes its nbias
+and vmid, with vprop resting at that vmid. The converter's noise deck with
+the bias block must find the same levels within 2 mV. A 12 ns probe run
+checks the frequency and moves vint once by the table's slope if it is
+more than 1 % off.
 
 One transient then runs twice with 200 steps a cycle, once free and once
 with charge kicks (triangles of 20 ps base) into p0, five periods apart:
@@ -56,6 +60,28 @@ eight nodes alike,
 For a sinusoidal h the first line gives Hajimiri's Γrms² S / (2 q_max² Δω²)
 exactly, which ``tests/test_noise.py`` checks.
 
+Converter
+---------
+
+The ring moves with both of the converter's outputs, so the converter's
+noise is taken as frequency noise at the oscillator, with the correlation of
+vcn and vcp included. The ring's frequency sensitivities Sn = df/dvcn and
+Sp = df/dvcp come from five transients of 14 ns with vcn and vcp forced to
+their means over the free run, then each moved by +5 mV and -5 mV in turn.
+The frequency is read from the rising crossings of p0 - n0 after 4 ns, and
+the run at the means must lie within 3 % of f0. ``.noise`` of the converter
+then reads the node of two voltage-controlled sources in series,
+Sn·v(vcn) + Sp·v(vcp), written in GHz so that the node stays near a volt.
+Its output is the one-sided frequency density at the oscillator.
+
+The deck runs twice, once on the bias block and once on voltage sources at
+the bias block's levels. The second is the converter's own term, and the
+difference of the two is the term of bias and vmid. The ratio of output to
+input-referred noise at 1 kHz is the Kvi of the deck. It is used only to
+print the converter's density referred to vint, never in the sums, because
+``inoise`` divides by the converter's gain at each frequency and its own
+poles would lift the referred figure above them.
+
 Loop
 ----
 
@@ -68,10 +94,9 @@ a REF period of delay):
 Source                    Size                                           Path to output
 ========================  =============================================  ================
 ring devices              kicks and ``.noise`` above                     1/(1+G)
-converter vctl            ``.noise`` of vcn and vcp, the larger,         Kvi/s, 1/(1+G)
-                          referred to vint at 1 kHz, nbias and vmid
-                          from noiseless sources
-bias and vmid             the same with the bias block, less the above   Kvi/s, 1/(1+G)
+converter vctl            frequency noise above, nbias and vmid from     1/s, 1/(1+G)
+                          noiseless sources
+bias and vmid             the same with the bias block, less the above   1/s, 1/(1+G)
 filter resistor Rp        ``.noise`` of vprop of the lpf alone           Kvp/s, 1/(1+G)
 integral pump             ``.noise`` of its current with UP and DN on,   1/(s C1), Kvi/s,
                           TRIM 6, times the both-on share of REF         1/(1+G)
@@ -92,7 +117,38 @@ Figures
 ``rj_ps`` is the square root of 2 ∫ L(f) df from 10 kHz to 25 MHz over
 2π · 600 MHz. ``fom_db`` is L(1 MHz) of the free-running oscillator, ring
 and converter, less 20 log10(f0 / 1 MHz), plus 10 log10(P / 1 mW), with P
-the supply power of the ring and the converter (its bench bias source
-included) in the free run. The bench also prints the figure of merit of the
-ring alone, from its own noise and power. Each source's share of the jitter
-variance is printed as a comment line.
+the supply power of the ring and the converter in the free run. The bench
+also prints the figure of merit of the ring alone, from its own noise and
+power, as a comment line.
+
+==========================  =========  ==============================================
+Figure                      Unit       Meaning
+==========================  =========  ==============================================
+``rj_ps``                   ps         random jitter, 10 kHz to 25 MHz
+``fom_db``                  dB         figure of merit at 1 MHz
+``share_ring_pct``          %          ring devices
+``share_vctl_pct``          %          converter vctl
+``share_bias_pct``          %          bias and vmid
+``share_rp_pct``            %          filter resistor Rp
+``share_cpi_pct``           %          integral pump
+``share_cpp_pct``           %          proportional pump
+``share_edges_pct``         %          detector and dividers
+``vctl_noise_100k_hz``      Hz/√Hz     converter's frequency noise at 100 kHz
+``vctl_noise_1m_hz``        Hz/√Hz     the same at 1 MHz
+``vctl_noise_10m_hz``       Hz/√Hz     the same at 10 MHz
+==========================  =========  ==============================================
+
+Each share is of the jitter variance in the band. The converter's densities
+are its own term at the oscillator, without the bias block.
+
+Tests
+-----
+
+``tests/test_noise.py`` runs the whole budget on a loop whose integral path
+and ripple pole lie far outside the band, so that G = a/(jf) and every
+source inside the loop sees f²/(f² + a²). With one source switched on at a
+time (converter, bias, Rp, either pump, ring) the jitter must match the
+closed form within 1 %, as must the detector and dividers beside the ring
+and the figure of merit of ring and converter. A synthetic ``.noise`` sweep
+of known gain, pole and density (``tests/cases/noise/vctl_sweep.dat``) must
+give back its frequency density, its Kvi and its density referred to vint.

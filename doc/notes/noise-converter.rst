@@ -34,3 +34,7 @@ down from 68.3 ps to about 8 ps, which is 18 dB less noise power in the band
 from 300 kHz to 10 MHz. Longer and wider devices in its mirrors and amplifiers,
 source degeneration of the pmos mirrors, and a lower gain from their
 currents to the ring's current are the candidates.
+
+The converter was later replaced by one built on two forcing loops with its
+diodes near the ring's current (notes vctl-proportional-pair and
+vctl-noise-density).
