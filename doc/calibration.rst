@@ -51,9 +51,9 @@ The target counts are 4·N for a window of 32 cycles and 16·N for 128 cycles (4
 Gain trim
 ---------
 
-With vint preset (to vmid, or to the end-band tap) and the integral pump held, TRIM is set to 6. FUP is asserted for ``WAIT_FORCE`` (default 8 cycles, against an Rp·C2 of 17 ns) and TAP is counted over 128 cycles (C_up). FDN then does the same (C_dn). The difference D6 = C_up − C_dn measures Kvp·Ip·Rp at code 6. The wanted difference is D* = 0.465·16·N counts (59.52, 74.4 and 89.28 at N = 8, 10 and 12), which is a proportional step of 2π·fc·N with fc = 1.85 MHz. Because both pumps scale as 15 + code, the code is the one of 0 to 15 that minimises \|(15 + code)·D6 − 21·D*\|. It is found by stepping through the sixteen codes, one a cycle. When the unrounded code lies outside −0.5 to 15.5, the nearest end code is used and ``TRIM_FAIL`` is set, and the sequence goes on to lock. The trim takes about 5.5 us.
+With vint preset (to vmid, or to the end-band tap) and the integral pump held, TRIM is set to 6. FUP is asserted for ``WAIT_FORCE`` (default 8 cycles, against an Rp·C2 of 14 ns) and TAP is counted over 128 cycles (C_up). FDN then does the same (C_dn). The difference D6 = C_up − C_dn measures Kvp·Ip·Rp at code 6. The wanted difference is D* = 0.465·16·N counts (59.52, 74.4 and 89.28 at N = 8, 10 and 12), which is a proportional step of 2π·fc·N with fc = 1.85 MHz. Because both pumps scale as 15 + code, the code is the one of 0 to 15 that minimises \|(15 + code)·D6 − 21·D*\|. It is found by stepping through the sixteen codes, one a cycle. When the unrounded code lies outside −0.5 to 15.5, the nearest end code is used and ``TRIM_FAIL`` is set, and the sequence goes on to lock. The trim takes about 5.5 us.
 
-Note that Kvp does not depend on vint to first order, since the proportional current is added to the current that sets the frequency, so the step measured at vmid holds where the loop locks. The converter is linear to about ±0.1 V of vprop, so the forced step of ±70 mV reads the small-signal gain, and the model uses the fitted curve all the same.
+Note that Kvp does not depend on vint to first order, since the proportional current is added to the current that sets the frequency, so the step measured at vmid holds where the loop locks. The converter forces vprop on a resistor network that matches the one of vint, so it stays linear well beyond the forced step of about ±170 mV at TRIM 6, and the model uses the fitted curve all the same.
 
 Lock and watch
 --------------

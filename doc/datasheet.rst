@@ -240,11 +240,11 @@ After reset the logic is idle, with EN and PDEN low, HOLD high and vint preset t
 1. Bias. EN rises and the logic waits ``WAIT_BIAS`` (1.28 µs by default). The bias settles within 0.33 µs at every corner.
 2. Preset. BAND is set to 4 and vint is charged to vmid through the ladder for ``WAIT_PRESET`` (3.04 µs by default, 25% beyond the slowest corner's settling).
 3. Band search. Three binary trials of 32 REF cycles against 4·N, then the chosen band and its neighbour over 128 cycles each against 16·N, keeping the nearer on a logarithmic scale. An end band that misses the target at vmid is counted again at vth or vtl and kept only with a 10% drift allowance, else ``BAND_FAIL`` stops the sequence with PDEN low.
-4. Gain trim. With vint held and TRIM at 6, the proportional pump is forced up and then down, TAP is counted over 128 cycles each, and the code that brings the step to 0.39·16·N counts is chosen. A code beyond either end sets ``TRIM_FAIL``, and the end code is used.
+4. Gain trim. With vint held and TRIM at 6, the proportional pump is forced up and then down, TAP is counted over 128 cycles each, and the code that brings the step to 0.465·16·N counts is chosen. A code beyond either end sets ``TRIM_FAIL``, and the end code is used.
 5. Acquire. PRESET and HOLD fall and PDEN rises. ``LOCK`` rises after four windows of 32 cycles in a row with the TAP count within ±1 of 4·N, no FB cycle slip and neither comparator firing.
 6. Locked. BAND and TRIM are frozen. The frequency monitor, the slip detector and the window watch run until the next start.
 
-The whole sequence took 21.9 to 24.4 µs on the model (see Results). The band never changes without a new start, so the loop rides a temperature ramp on the integral node alone.
+The whole sequence took 21.9 to 23.7 µs on the model (see Results). The band never changes without a new start, so the loop rides a temperature ramp on the integral node alone.
 
 Frequency monitor
 -----------------
@@ -254,7 +254,7 @@ The monitor starts with the first LOCK after a start and runs until the next sta
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the clean-clone ``.ci/run`` of commit c070e0c on 8 cores, except the rows marked ``make loop-modes``. The Source column says what was simulated. *Extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, and nothing behavioural. *Schematic* is a block bench without the ring. *Model* is the real-number model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists, extracted ring included. *Estimate* is the noise budget, which takes the ring's impulse sensitivity from charge kicks in one transistor transient and the device noise from ``.noise`` at the cycle's bias points, and carries every source through the model's loop. *Logic* is the RTL alone or on the committed model parameters, and *flow* the routed logic. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise. The logic and flow benches and the comparator offsets run once, without a process corner, and their figures stand in the typ column.
+Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the clean-clone ``.ci/run`` of commit 102bab9 on 8 cores, except the rows marked ``make loop-modes``. The Source column says what was simulated. *Extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, and nothing behavioural. *Schematic* is a block bench without the ring. *Model* is the real-number model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists, extracted ring included. *Estimate* is the noise budget, which takes the ring's impulse sensitivity from charge kicks in one transistor transient and the device noise from ``.noise`` at the cycle's bias points, and carries every source through the model's loop. *Logic* is the RTL alone or on the committed model parameters, and *flow* the routed logic. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise. The logic and flow benches and the comparator offsets run once, without a process corner, and their figures stand in the typ column.
 
 .. list-table::
    :header-rows: 1
@@ -269,65 +269,100 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - Bench
    * - lowest band at the window's bottom (MHz)
      - ≤ 400
-     - 216.0
-     - 192.5
-     - 236.1
+     - 226.3
+     - 201.3
+     - 247.9
      - extracted
      - osc
    * - highest band at the window's top (MHz)
      - ≥ 600
-     - 880.6
-     - 712.7
-     - 1067.6
+     - 905.6
+     - 732.0
+     - 1100.5
      - extracted
      - osc
    * - least overlap of adjacent bands (%)
      - ≥ 5
-     - 69.5
-     - 63.0
-     - 76.8
+     - 71.2
+     - 66.3
+     - 77.3
      - extracted
      - osc
    * - band 0 at vtl, band 7 at vth (MHz)
      - ≤ 400, ≥ 600
-     - 238.5, 837.0
-     - 211.5, 679.0
-     - 262.2, 1012.1
+     - 250.1, 864.5
+     - 221.5, 700.0
+     - 275.4, 1048.2
      - extracted
      - osc
    * - highest frequency, band 7, vint and vprop at VDD (MHz)
      - dividers count at 1.25 times it
-     - 1112
-     - 878
-     - 1384
+     - 1257
+     - 995
+     - 1570
      - extracted
      - osc, divover
    * - Kvi, Kvp at vmid near 600 MHz (MHz/V)
-     - 700 to 1000, 1200 to 2400
-     - 795, 1599
-     - 738, 1443
-     - 848, 1730
+     - 700 to 1000 each
+     - 811, 814
+     - 745, 745
+     - 784, 786
      - extracted
      - osc
    * - ring power near 600 MHz (mW)
      - ≤ 2.6
-     - 1.61
-     - 1.36
-     - 2.01
+     - 1.67
+     - 1.40
+     - 1.91
      - extracted
      - osc
    * - frequency drift at fixed vint, -40 to 125 °C (%)
      - ≤ 10
-     - 3.8
-     - 5.8
-     - 2.4
+     - 3.9
+     - 6.0
+     - 2.1
      - extracted
      - drift
-   * - Kvp/Kvi of the converter at -40, 27, 125 °C
-     - 1.8 to 2.2
-     - 1.96 to 2.04
-     - 1.96 to 2.05
-     - 1.96 to 2.04
+   * - Kvp/Kvi of the converter at vtl, vmid and vth, at -40, 27, 125 °C
+     - 0.95 to 1.05
+     - 0.961 to 1.022
+     - 0.960 to 1.017
+     - 0.963 to 1.025
+     - schematic
+     - vctl
+   * - converter's Kvi at vtl and at vth against vmid (%)
+     - within ±5
+     - -1.3, +3.3
+     - -0.7, +3.4
+     - -1.8, +3.3
+     - schematic
+     - vctl
+   * - saturation margin of the forcing device at 0.70 VDD (mV)
+     - ≥ 50
+     - 99
+     - 90
+     - 108
+     - schematic
+     - vctl
+   * - converter's pole, vprop to vcp (MHz)
+     - ≥ 50
+     - 59
+     - 53
+     - 66
+     - schematic
+     - vctl
+   * - nbias filter corner, HOLD low and high (kHz)
+     - 50 to 100, ≥ 400
+     - 71 to 76, 599
+     - 59 to 63, 484
+     - 88 to 94, 755
+     - schematic
+     - vctl
+   * - converter power at vmid (mW)
+     - ≤ 5 at typ
+     - 4.55
+     -
+     -
      - schematic
      - vctl
    * - duty cycle, 20 mismatch samples (%)
@@ -346,72 +381,72 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - cmpoff
    * - largest phase error, last ten REF cycles, N = 12 (ps)
      - ≤ 100
-     - 47.0
-     - 22.7
-     - 54.4
+     - 19.6
+     - 4.0
+     - 35.0
      - extracted
      - loop
    * - mean frequency error, last ten REF cycles, N = 12 (ppm)
      - within ±100
-     - -10.4
-     - 5.4
-     - 40.6
+     - 32.5
+     - 3.5
+     - 27.6
      - extracted
      - loop
    * - reference spur at 600 MHz (dBc)
      - ≤ -32
-     - -55.4
-     - -63.9
-     - -50.5
+     - -48.0
+     - -58.1
+     - -46.1
      - extracted
      - loop
    * - power at 600 MHz, buffer included (mW)
      - ≤ 14 at typ
-     - 2.89
+     - 7.08
      -
      -
      - extracted
      - loop
    * - loop at N = 8: phase error (ps), frequency error (ppm), spur (dBc), power (mW)
      - ≤ 100, within ±100, ≤ -32
-     - 49.9, -8.1, -53.6, 2.24
+     - 47.7, 31.1, -48.9, 6.57
      -
      -
      - extracted
      - ``make loop-modes``
    * - loop at N = 10: phase error (ps), frequency error (ppm), spur (dBc), power (mW)
      - ≤ 100, within ±100, ≤ -32
-     - 55.6, 58.5, -50.1, 2.56
+     - 31.7, 76.8, -47.7, 6.81
      -
      -
      - extracted
      - ``make loop-modes``
    * - model against transistors, 1 ns phase step (% of the step)
      - ≤ 20
-     - 8.1
-     - 8.3
-     - 10.1
+     - 10.8
+     - 9.5
+     - 14.3
      - model, extracted
      - loop
-   * - bandwidth after trim, every mode and temperature (MHz)
+   * - bandwidth after trim, every mode and temperature, and at the far end of each ramp (MHz)
      - 1.75 to 3.25
-     - 2.06 to 2.20
-     - 2.15 to 2.34
-     - 2.02 to 2.24
+     - 2.22 to 2.52
+     - 2.31 to 2.64
+     - 2.21 to 2.43
      - model
      - model
-   * - peaking after trim, every mode and temperature (dB)
+   * - peaking after trim, every mode and temperature, and at the far end of each ramp (dB)
      - ≤ 1.5
-     - 0.85 to 1.04
-     - 0.67 to 0.92
-     - 0.98 to 1.20
+     - 0.85 to 1.00
+     - 0.68 to 0.84
+     - 1.03 to 1.24
      - model
      - model
    * - vint's least distance from a window edge in the ramps (%)
      - ≥ 10
-     - 31.3
-     - 25.0
-     - 36.7
+     - 31.0
+     - 24.8
+     - 36.9
      - model
      - model
    * - losses of lock, band changes in the ramps
@@ -424,8 +459,15 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
    * - cold start to lock with search and trim (µs)
      - ≤ 25 (stretch)
      - 21.9
-     - 24.4
+     - 23.7
      - 21.9
+     - model
+     - model
+   * - cold starts whose band, trim or flags differ from a start with the converter's filter settled
+     - 0
+     - 0
+     - 0
+     - 0
      - model
      - model
    * - starts from vint at VDD that never lock, failed model checks
@@ -437,16 +479,23 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - model
    * - random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms)
      - ≤ 15
-     - 63.5
-     - 69.4
-     - 59.2
+     - 11.0
+     - 11.5
+     - 9.0
+     - estimate
+     - model
+   * - converter's frequency noise at the oscillator, 100 kHz, 1 MHz, 10 MHz (Hz/√Hz)
+     - ≤ 47, ≤ 21, ≤ 17 (open)
+     - 92.5, 33.8, 20.1
+     - 88.6, 34.2, 22.9
+     - 83.6, 29.6, 16.4
      - estimate
      - model
    * - oscillator figure of merit at 1 MHz (dB)
      - ≤ -140 (stretch)
-     - -129.8
-     - -130.0
-     - -129.3
+     - -139.3
+     - -140.2
+     - -139.4
      - estimate
      - model
    * - failed checks of the logic bench, outputs unknown after reset
@@ -458,7 +507,7 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - logic
    * - 1% frequency error to MON_FLAG, worst case (REF cycles)
      - ≤ 512
-     - 440
+     - 416
      -
      -
      - logic on the model
@@ -472,7 +521,7 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - logic
    * - worst setup, hold slack of the routed logic, slow and fast (ns)
      - ≥ 0, ≥ 0
-     - 2.182, 0.053
+     - 2.125, 0.059
      -
      -
      - flow
@@ -485,23 +534,23 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - flow
      - flow
 
-The band plan centres the extracted ring: at N = 12 the loop bench chose band 5 with vint preset to 0.622 V at typ, band 7 at 0.577 V at slow and band 4 at 0.619 V at fast, all within 0.03 of VDD of vmid. The trim never reached an end code. The spur is the largest sideband at any multiple of REF/8 within ±50 MHz of the carrier, read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run. At fast the loop is still settling in that window, so that figure reads a few dB high. The model rows take every mode (N = 8, 10, 12) and temperature after trim, and the ramps start from each end after a search at that end with the target at the search's decision boundary. The two ``make loop-modes`` runs used the deck, the extracted ring and the models of commit 41df735, outside CI.
+The band plan centres the extracted ring: at N = 12 the loop bench chose band 5 with vint preset to 0.591 V at typ, band 7 at 0.547 V at slow and band 3 at 0.661 V at fast, all within 0.03 of VDD of vmid. The model's trims chose codes 1 to 11 and never reached an end code. The spur is the largest sideband at any multiple of REF/8 within ±50 MHz of the carrier, read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run. At fast the loop is still settling in that window, so that figure reads a few dB high. The model rows take every mode (N = 8, 10, 12) and temperature after trim, and the ramps start from each end after a search at that end with the target at the search's decision boundary. Bandwidth and peaking are also read at the far end of each ramp, with the trim made at its start. The two ``make loop-modes`` runs used the deck, the extracted ring and the models of commit 102bab9, outside CI (band 1 at N = 8 and band 3 at N = 10).
 
 The monitor's detection time is the worst of 192 cases: a persistent 1% error of both signs in each mode, from a feedback counter that takes one count more or fewer in N/200 of its cycles, with the onset at 32 phases of the 256-cycle window. The false-flag count covers a locked loop in each mode and the -40 to 125 °C ramp and back at each corner's fitted parameters (N = 12 at typ, 10 at slow, 8 at fast). The flow times the routed logic at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries with a 5% derate, with REF at 20 ns and TAP and FB at 4.6 ns, which is an eighth of the oscillator's highest frequency at the fast corner (1384 MHz) plus 20%.
 
-The noise budget runs at each corner's own temperature with the ring at 600 MHz and N = 12. Its random jitter and figure of merit are estimates from simulated sensitivities and device noise, never from a noiseless transient. The converter vctl gives 97% of the jitter variance at every corner, the bias 2%, Rp 0.7% and the ring's own devices 0.5%. The ring alone, with its own noise and power, has a figure of merit of -153 dB, and the figure in the table counts the converter's noise and power with it.
+The noise budget runs at each corner's own temperature with the ring at 600 MHz and N = 12. Its random jitter and figure of merit are estimates from simulated sensitivities and device noise, never from a noiseless transient. The converter vctl gives 76 to 79% of the jitter variance, the ring's own devices 15 to 17%, Rp 5 to 6% and the pumps, the bias and the dividers together less than 3%. The converter's term comes from ``.noise`` of the ring's sensitivities to vcn and vcp applied to both nodes at once (177 and -2771 MHz/V at slow), so the correlation of the two counts. The ring alone, with its own noise and power, has a figure of merit of -153 dB, and the figure in the table counts the converter's noise and 4.6 mW with it.
 
 Out of reach
 ------------
 
-Random jitter is the one binding row that the design misses. The noise budget gives 69.4 ps at slow, 63.5 ps at typ and 59.2 ps at fast against 15 ps, and the converter vctl, whose device noise referred to vint is 270 nV/√Hz at 1 MHz, gives 97% of it. The loop's bandwidth of about 2.2 MHz leaves that noise unsuppressed where it peaks. Three changes of the converter were simulated at slow with the same budget, in by-hand runs of its noise decks and its vctl and osc benches (note noise-converter-attempts): devices twice as long and wide at the same currents gave 64.7 ps, twice the current in the signal path 51.7 ps and source-degenerated mirrors on top of that 48.4 ps, and the last two draw more than the converter's 0.4 mW. Each step gained 0.6 to 2 dB against the 15 dB still needed, so this converter can't meet the row within its power. The stretch row for the oscillator's figure of merit is missed for the same reason (-130.0 dB at slow against -140 dB), while the ring alone reaches -153 dB.
+Every binding row of the specification is met at every corner. The converter misses its own noise budget from the plan (at most 47, 21 and 17 Hz/√Hz at the oscillator at 100 kHz, 1 MHz and 10 MHz) with 84 to 93, 30 to 34 and 16 to 23 Hz/√Hz, so only the 10 MHz point at fast is within it. The three diodes that keep the ring's length give about two thirds of its noise, and a version with every output current doubled still missed at 8 mW, against the converter's 5 mW (note vctl-noise-density). Random jitter holds with that noise, at 9.0 to 11.5 ps against 15 ps. The stretch row for the oscillator's figure of merit reads -139.3 to -140.2 dB against -140 dB, missed by up to 0.7 dB at typ and fast, because the converter's power counts in it.
 
-One run time stays over its budget, the logic bench's CPU time (section Sign-off run). That row stands in the pending list of the sign-off configuration, as do the parts of the plan's later changes that are not built yet (the quieter converter, with its pumps, filter and trim target, and the integral pump across the window) and the eight open findings of the design review of the monitor, the logic flow and the noise budget (Design review, sections Monitor, logic flow and noise budget, and Changes to the plan after the landings). Of those findings, M-1 lets LOCK rise again while a 1% error lasts, F-1 lets the flow bench accept slack from a design whose clock port is missing, and N-1 leaves the budget's factors of 2 without a test.
+One run time stays over its budget, the logic bench's CPU time (section Sign-off run). That row stands in the pending list of the sign-off configuration, as do the converter's three noise rows, two misses of the crossing run outside CI (the ring's start from the common-mode state with vint at VDD at sf and 125 °C, and the converter's Kvp/Kvi at 0.949 at fs and 125 °C, note crossing-start-sf-hot), the integral pump across the window (the plan's change P-2, not built yet) and the five open findings of the design review of the monitor and the logic flow (Design review, sections Monitor, logic flow and noise budget, and Changes to the plan after the landings). Of those findings, M-1 lets LOCK rise again while a 1% error lasts, and F-1 lets the flow bench accept slack from a design whose clock port is missing.
 
 Sign-off run
 ------------
 
-The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as cores are free when CI starts. After the benches were shortened (note ci-time) it was run alone on the machine, and with the machine held busy beside it by a second job on four cores: four transistor loop benches at a time at the loop's spread settings, each one ngspice process. The first run beside that job (commit 5b86a13) still started eight benches, so each got about half a core, and the model bench ran past its 30-minute time-out at every corner. Since then CI takes only the free cores. Every other run below ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0, with the same 561 figures as the run of commit c070e0c in section Results. A command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
+The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as cores are free when CI starts. After the benches were shortened (note ci-time) it was run alone on the machine, and with the machine held busy beside it by a second job on four cores: four transistor loop benches at a time at the loop's spread settings, each one ngspice process. The first run beside that job (commit 5b86a13) still started eight benches, so each got about half a core, and the model bench ran past its 30-minute time-out at every corner. Since then CI takes only the free cores. Every other run below ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0. The runs of commits c070e0c and e74e873 gave the same 561 figures on the earlier converter, and the run of commit 102bab9, the one in section Results, gave 627 on the present one. A command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +574,15 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 10
      - 120
      -
+   * - 102bab9, alone
+     - 8
+     - 19.6
+     - 133
+     - 13.1, 12.1, 14.1
+     - 11.8, 11.6, 12.0
+     - 7.0
+     - 132
+     - 139
    * - c070e0c, alone
      - 8
      - 26.5
@@ -562,7 +620,7 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 130
      - 139
 
-The model bench spends about 6 minutes a corner on its fit (the ring deck 4.3 minutes), 3.5 on its 36 Icarus runs and 5 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 13 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of c070e0c). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commit e74e873, alone and beside the job, every other bench and the whole run met their budgets. The run of commit c070e0c, with the same benches and the same figures, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. Each of the four planted faults was caught: the cpi fault by ``cpi_up`` (2.57 µA at fast), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.77 to 1.18 MHz against 6 to 15 MHz, in 39 s) and the ring's layout fault by LVS.
+The model bench spends about 4.4 minutes a corner on its fit, 3.3 on its 39 Icarus runs and 4.0 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 9.5 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of 102bab9). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commits e74e873 and 102bab9 every other bench and the whole run met their budgets. The run of commit c070e0c, with the same benches and the same figures as e74e873, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. In the run of 102bab9 each of the four planted faults was caught: the cpi fault by ``cpi_up`` (3.49 to 3.84 µA against 2.55 to 3.45 µA), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.95 to 1.45 MHz against 7.4 to 14.8 MHz) and the ring's layout fault by LVS.
 
 Power and area
 --------------
@@ -577,19 +635,19 @@ Power and area
      - fast
      - Bench
    * - whole PLL at N = 12, buffer included
-     - 2.89
+     - 7.08
      -
      -
      - loop
    * - ring, band nearest 600 MHz at vmid
-     - 1.61
-     - 1.36
-     - 2.01
+     - 1.67
+     - 1.40
+     - 1.91
      - osc
    * - converter vctl
-     - 0.37
-     -
-     -
+     - 4.58
+     - 3.68
+     - 5.72
      - osc
    * - output buffer with the lane driver's input
      - 0.51
@@ -612,7 +670,7 @@ Power and area
      - 0.010
      - cmp
 
-Every figure is from the transistor benches of the CI run named under Results, on the extracted ring where the bench holds it. The specification's limit is 14 mW at typ, buffer included, and it sets power at typ only. The ring core is drawn in 115.4 by 27.0 µm (3115 µm², ``ring.area_um2`` of ``signoff run signoff/ring.toml`` in the same CI run) and carries 756 fF of extracted wiring. The routed logic holds 5645 cells without fillers in 75 263 µm² of cells, 47% of its core (flow bench of the same run). The other analog blocks are not drawn, so the macro has no total area yet.
+Every figure is from the transistor benches of the CI run named under Results, on the extracted ring where the bench holds it. The specification's limit is 14 mW at typ, buffer included, and it sets power at typ only. The converter's own budget of 5 mW is also set at typ, and its fast figure is for information. The ring core is drawn in 115.4 by 27.0 µm (3115 µm², ``ring.area_um2`` of ``signoff run signoff/ring.toml`` in the same CI run) and carries 756 fF of extracted wiring. The routed logic holds 5645 cells without fillers in 75 263 µm² of cells, 47% of its core (flow bench of the same run). The other analog blocks are not drawn, so the macro has no total area yet.
 
 Plots
 -----

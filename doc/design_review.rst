@@ -258,7 +258,7 @@ The frequency monitor with its registers and logic-bench cases, the flow's const
    * - N-2
      - The converter term takes the larger of the vcn- and vcp-referred densities, each with the whole Kvi. At slow and 1 MHz these are 245 and 273 nV/√Hz, and the correlated, weighted sum lies between about 183 and 273, up to 3.5 dB less. The jitter would fall to no less than about 50 ps, so the row stays missed.
      - low
-     - The bench measures the ring's sensitivities to vcn and vcp (about 178 and -2771 MHz/V at slow) and runs ``.noise`` on their weighted sum, which gives the frequency noise with the correlation included.
+     - The bench measures the ring's sensitivities to vcn and vcp (177 and -2771 MHz/V at slow) and runs ``.noise`` on their weighted sum, which gives the frequency noise with the correlation included.
      - Row ``random_jitter`` and the converter's density rows.
    * - N-3
      - The kick and power deck biases the converter from an ideal 10 µA into a diode (nbias 0.444 V at slow and 125 °C), and the converter's noise deck from the bias block (0.415 V).
@@ -283,8 +283,8 @@ Each change below comes from a figure measured on the landed design, by the proj
    * - P-1
      - The noise budget on the extracted ring gives 69.4 ps at slow, 63.5 at typ and 59.2 at fast against 15 ps. The converter's noise referred to vint is 270 nV/√Hz at 1 MHz. At 1 MHz the proportional path (two amplifiers, the fourfold mirror and its standing current) gives two thirds of it, the vcn diode a sixth and the integral path a sixth. Three sizings of the same converter gained 0.6 to 3 dB.
      - high
-     - The converter was redesigned. Two identical forcing loops hold vint on node X and vprop on node XP, each across 1.32 R to ground and 4.17 R from VDD, so each forcing device carries (v - 0.24 VDD)/R, and copies at twice their current feed the vcn diode. Kvp therefore equals Kvi by resistor and mirror ratios. The diodes run near the ring's current (MDN about 0.85 mA at vmid at slow, the vcp branch twice that), nbias reaches the amplifiers through a switched RC filter, and vmid is no longer used. The converter draws 4.6 mW at typical. Its noise at the oscillator (88.6, 34.2 and 22.8 Hz/√Hz at 100 kHz, 1 MHz and 10 MHz at slow) misses the budget of 47, 21 and 17 by 3 to 6 dB, because the three ring-length diodes give about two thirds of it, and doubling every output current gained 2 to 4 dB for 8 mW (note vctl-noise-density). The jitter row holds with that noise (notes vctl-proportional-pair, vctl-reference-node, vctl-forcing-headroom).
-     - Row ``random_jitter`` (9.5 to 11.5 ps), the model bench's per-source shares and rows ``vctl_noise_100k``, ``vctl_noise_1m`` and ``vctl_noise_10m`` (open with their best figures), and the vctl bench's row ``vctl_power``.
+     - The converter was redesigned. Two identical forcing loops hold vint on node X and vprop on node XP, each across 1.32 R to ground and 4.17 R from VDD, so each forcing device carries (v - 0.24 VDD)/R, and copies at twice their current feed the vcn diode. Kvp therefore equals Kvi by resistor and mirror ratios. The diodes run near the ring's current (MDN about 0.85 mA at vmid at slow, the vcp branch twice that), nbias reaches the amplifiers through a switched RC filter, and vmid is no longer used. The converter draws 4.6 mW at typical. Its noise at the oscillator (88.6, 34.2 and 22.9 Hz/√Hz at 100 kHz, 1 MHz and 10 MHz at slow) misses the budget of 47, 21 and 17 by 3 to 6 dB, because the three ring-length diodes give about two thirds of it, and doubling every output current gained 2 to 4 dB for 8 mW (note vctl-noise-density). The jitter row holds with that noise (notes vctl-proportional-pair, vctl-reference-node, vctl-forcing-headroom).
+     - Row ``random_jitter`` (9.0 to 11.5 ps in the CI run of commit 102bab9), the model bench's per-source shares and rows ``vctl_noise_100k``, ``vctl_noise_1m`` and ``vctl_noise_10m`` (open with their best figures), and the vctl bench's row ``vctl_power``.
    * - P-2
      - The pfd bench holds vint at mid-window only. With vint at 0.70 of VDD the net charge of an aligned cycle reads -112 ps at ss and 125 °C and -190 ps at ss and -40 °C, because the cpi follower stops following, and +58 ps at 0.30 of VDD, against the ±25 ps row.
      - high

@@ -27,8 +27,8 @@ longer channel in the diodes and the ring's starving devices would lower
 the flicker part only, and the 10 MHz point is mostly white noise.
 
 The jitter row still holds. The model bench's noise budget on the design
-gives 11.5 ps at slow, 11.0 ps at typ and 9.5 ps at fast against 15 ps, with
-the converter at 76 to 79% of the variance and the ring's own devices at 16
-to 17% (sign-off run of the design in the work tree, before the commit that
-holds it). Rows ``vctl_noise_100k``, ``vctl_noise_1m`` and ``vctl_noise_10m``
-stay open with their best figures.
+gives 11.5 ps at slow, 11.0 ps at typ and 9.0 ps at fast against 15 ps, with
+the converter at 76 to 79% of the variance and the ring's own devices at 15
+to 17% (clean-clone CI run of commit 102bab9, where the converter reads 84 to
+93, 30 to 34 and 16 to 23 Hz/√Hz). Rows ``vctl_noise_100k``,
+``vctl_noise_1m`` and ``vctl_noise_10m`` stay open with their best figures.

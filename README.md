@@ -21,13 +21,36 @@ Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.
              └───────────────────────────────────────────────────┘
 ```
 
+## Results
+
+Worst figure of each row of the specification over the typical, slow and fast corners (and both temperature ends where the row asks for them), from the clean-clone `.ci/run` of commit 102bab9. *Extracted* means the drawn ring's extracted netlist with the other blocks as schematics, *model* the fitted real-number model with the logic in the loop, *estimate* the noise budget from simulated sensitivities and device noise, and *logic* and *flow* the RTL bench and the routed logic.
+
+| Row of the specification | Limit | Worst figure | Source | Bench |
+|---|---|---|---|---|
+| band 0 at its lowest, band 7 at its highest | ≤ 400 MHz, ≥ 600 MHz | 247.9 MHz (fast, 125 °C), 732.0 MHz (slow, -40 °C) | extracted | osc |
+| overlap of adjacent bands | ≥ 5% | 66.3% (slow, 125 °C) | extracted | osc |
+| bandwidth after trim, every mode and temperature and at the ramps' far ends | 1.75 to 3.25 MHz | 2.21 to 2.64 MHz | model | model |
+| peaking | ≤ 1.5 dB | 1.24 dB (fast) | model | model |
+| random jitter, 10 kHz to 25 MHz at 600 MHz | ≤ 15 ps | 11.5 ps (slow) | estimate | model |
+| reference spur at 600 MHz | ≤ -32 dBc | -46.1 dBc (fast) | extracted | loop |
+| lock through a -40 to 125 °C ramp, integral window in reserve | ≥ 10%, no unlock, no band change | 24.8% (slow), 0, 0 | model | model |
+| duty cycle with mismatch, no trim | 46 to 54% | 48.5% (fast) | extracted | obuf |
+| monitor: 1% error flagged, false flags | ≤ 512 REF cycles, 0 | 416 cycles, 0 | logic on the model | logic |
+| power at 600 MHz, buffer included | ≤ 14 mW at typ | 7.08 mW | extracted | loop |
+| lock at typical, then at every corner: phase, frequency error | ≤ 100 ps, ±100 ppm | 35.0 ps (fast), 32.5 ppm (typ) | extracted | loop |
+| model against transistors, 1 ns phase step | ≤ 20% | 14.3% (fast) | model, extracted | loop |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic | logic |
+| routed logic: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 2.125 ns, 0.059 ns, 0 | flow | flow |
+| cold start to lock (stretch) | ≤ 25 µs | 23.7 µs (slow) | model | model |
+| oscillator figure of merit at 1 MHz (stretch) | ≤ -140 dB | -139.3 dB (typ), missed by 0.7 dB | estimate | model |
+
+Every binding row is met. `signoff run signoff/rajtik.toml` ends with SIGNOFF OPEN, because the converter's own noise budget from the plan (rows `vctl_noise_*`), the logic bench's run time and the other open items stand in `signoff/pending` with their reasons, and `signoff run signoff/ring.toml` with SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the modes, ports, registers, the start-up sequence, power, area and the plots.
+
+## Design
+
 The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 1.95 pF of ripple filtering. In vctl, two identical forcing loops hold vint and vprop on matched rppd networks, and copies of both currents feed the oscillator's bias diodes, so Kvp equals Kvi over process, temperature and vint. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
 
 The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brings the loop from reset to lock: it settles the bias, presets vint to vmid, searches the band on TAP counts, trims both pumps from the forced proportional step, and then watches the lock, cycle slips and the integral window, while the frequency monitor compares TAP over 256 REF cycles with 32·N. Every block also has a real-number SystemVerilog model (`model/`), fitted at each corner from short transistor benches at -40, 27 and 125 °C, which the model bench runs with the logic in the loop.
-
-## Results
-
-The datasheet, `doc/datasheet.rst`, is the reference manual of the macro: modes, ports, registers, the start-up and calibration sequence, and the results at every corner with the source and the run of each figure, power, area and the plots. Its figures come from the clean-clone `.ci/run` of commit c070e0c, except the few that it names as by-hand runs. That run took 26.5 minutes and 173 CPU-minutes on 8 cores with an empty HOME, and the runs of commit e74e873, alone and beside a second job on four cores, took 21.5 and 38.5 minutes and 143 and 145 CPU-minutes with the same figures (datasheet, section Sign-off run). In the first run every binding row of the specification was met at every corner except random jitter, which the noise budget puts at 59.2 to 69.4 ps against 15 ps. The converter vctl gives 97% of that, and three changes of the converter are recorded in notes noise-converter and noise-converter-attempts. `signoff run signoff/rajtik.toml` ended with SIGNOFF OPEN (92 of 93 spec items), every failure in `signoff/pending`, and `signoff run signoff/ring.toml` with SIGNOFF PASS. Each of the four planted faults was caught: the cpi fault by `cpi_up` (2.57 µA at fast), the logic fault by `logic_bench` (3 failures), the lpf fault by the pump bench's `lpf_ripple_pole` (0.77 to 1.18 MHz against 6 to 15 MHz) and the ring's layout fault by LVS.
 
 ## Drawn ring
 
@@ -85,7 +108,7 @@ The project needs the `signoff` command, ngspice, xschem, Magic, Icarus Verilog,
 
 ## Model bench
 
-`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled). After the model runs, the noise budget (`rajtik/noise.py`) runs its transistor decks at the corner, one at a time: a transient of the ring at 600 MHz with 38 small charge kicks (32 of 1 fC spread over the cycle and six repeats at half charge and on the other output) for the impulse sensitivity, `.noise` of the ring at 32 bias points over a cycle, and `.noise` of the converter, the bias, the filter and both pumps. It carries every source through the fitted loop at N = 12 and prints `rj_ps` and `fom_db`, both estimates (note noise-budget).
+`benches/model.py` runs as the command bench `model` at each corner. It fits the models from short transistor benches at -40, 27 and 125 °C (`model/fit.py`), then runs them in Icarus with the logic in the loop at N = 8, 10 and 12: a cold start, the same start with the converter's bias filter settled, a 200 ps REF step after trim at each temperature from which bandwidth and peaking follow (the loop equations' values are printed beside them), a ramp of 165 °C in 200 µs each way after a search at its starting end, both with the target at the search's decision boundary and unscaled, and a start with vint at VDD. A die warms over milliseconds, so the ramp is far slower than the loop (note model-bench-ramp). A step response still ringing at the end of its 8 µs record is run once more with 32 µs (note model-bench-unsettled). After the model runs, the noise budget (`rajtik/noise.py`) runs its transistor decks at the corner, one at a time: a transient of the ring at 600 MHz with 38 small charge kicks (32 of 1 fC spread over the cycle and six repeats at half charge and on the other output) for the impulse sensitivity, `.noise` of the ring at 32 bias points over a cycle, and `.noise` of the converter, the bias, the filter and both pumps. It carries every source through the fitted loop at N = 12 and prints `rj_ps`, `fom_db`, each source's share of the jitter and the converter's frequency noise at 100 kHz, 1 MHz and 10 MHz, all estimates (note noise-budget).
 
 ## References
 
