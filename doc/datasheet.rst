@@ -574,6 +574,15 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 10
      - 120
      -
+   * - f317188, alone
+     - 8
+     - 24.1
+     - 154
+     - 15.6, 14.6, 17.5
+     - 13.3, 13.1, 13.6
+     - 7.9
+     - 148
+     - 183
    * - 102bab9, alone
      - 8
      - 19.6
@@ -620,7 +629,7 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 130
      - 139
 
-The model bench spends about 4.4 minutes a corner on its fit, 3.3 on its 39 Icarus runs and 4.0 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 9.5 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of 102bab9). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commits e74e873 and 102bab9 every other bench and the whole run met their budgets. The run of commit c070e0c, with the same benches and the same figures as e74e873, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. In the run of 102bab9 each of the four planted faults was caught: the cpi fault by ``cpi_up`` (3.49 to 3.84 µA against 2.55 to 3.45 µA), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.95 to 1.45 MHz against 7.4 to 14.8 MHz) and the ring's layout fault by LVS.
+The model bench spends about 4.4 minutes a corner on its fit, 3.3 on its 39 Icarus runs and 4.0 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 9.5 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of 102bab9). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commits e74e873 and 102bab9 every other bench and the whole run met their budgets. The run of commit f317188, which changed documents only and gave the same 627 figures, found every bench about 15% slower than the run of 102bab9 an hour before and took 154 CPU-minutes, 4 over the budget, so the CPU time stands in ``signoff/pending`` again. The run of commit c070e0c, with the same benches and the same figures as e74e873, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. In the run of 102bab9 each of the four planted faults was caught: the cpi fault by ``cpi_up`` (3.49 to 3.84 µA against 2.55 to 3.45 µA), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.95 to 1.45 MHz against 7.4 to 14.8 MHz) and the ring's layout fault by LVS.
 
 Power and area
 --------------
