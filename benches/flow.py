@@ -13,7 +13,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rajtik.flow_report import CORNERS, ReportError, cell_usage, corner_slacks, read, route_violations, worst_slacks  # noqa: E402
+from rajtik.flow_report import (CHECKS, CORNERS, ReportError, cell_usage, corner_checks,  # noqa: E402
+                                corner_slacks, figures, read, route_violations, worst_checks, worst_slacks)
 
 SCRIPT = ROOT / "flow/run.sh"
 RESULTS = "ihp-sg13g2/rajtik_logic/base"
@@ -74,6 +75,8 @@ def main():
 
         reports = {corner: corner_slacks(read(work / f"timing_{corner}.rpt"), corner) for corner in CORNERS}
         worst = worst_slacks(reports)
+        checks = worst_checks({corner: corner_checks(read(work / f"checks_{corner}.rpt"), corner)
+                               for corner in CORNERS})
         violations = route_violations(read(work / f"logs/{RESULTS}/5_2_route.log"),
                                       read(work / f"reports/{RESULTS}/5_route_drc.rpt"))
         usage = cell_usage(read(work / f"logs/{RESULTS}/6_report.log"))
@@ -88,9 +91,16 @@ def main():
           f"({usage['utilization_pct']:.0f}% of the core), {minutes:.1f} minutes, NUM_CORES {cores()}",
           file=sys.stderr)
 
-    print(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")
-    print(f"hold_slack_ns = {worst['hold_slack_ns'][0]:.4f}")
-    print(f"route_violations = {violations}")
+    for name in CHECKS:
+        count, corner = checks[name]
+        if count:
+            print(f"flow: {name} {count} at {corner}, see checks_{corner}.rpt", file=sys.stderr)
+
+    printed = figures(worst, violations, checks)
+    if "setup_slack_ns" not in printed:
+        print("flow: the constraints are incomplete, so no slack is given", file=sys.stderr)
+    for name, value in printed.items():
+        print(f"{name} = {value}")
     return 0
 
 

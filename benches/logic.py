@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Synthesis, reset test and self-checking testbench of rajtik_logic on the typical model, with the
-temperature ramp on each corner's model."""
+temperature ramp on each corner's model and the cases on ideal clocks."""
 
 import argparse
 import os
@@ -20,12 +20,15 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = ROOT / "model"
 RESET_BENCH = ROOT / "benches/logic_reset_tb.sv"
 LOOP_BENCH = ROOT / "benches/logic_tb.sv"
+IDEAL_BENCH = ROOT / "benches/logic_ideal_tb.sv"
 
 # the ramp runs once on each corner's fitted parameters, in a different mode at each
 RAMPS = (("typ", None, 12), ("slow", MODEL / "corners/slow", 10), ("fast", MODEL / "corners/fast", 8))
 
 RESET_END = "reset test end"
 LOOP_END = "logic bench end"
+IDEAL_END = "ideal bench end"
+BENCHES = ROOT / "benches"
 
 
 def folder(args):
@@ -107,7 +110,7 @@ def execute(work, name, image, end_line, timeout, plusargs=()):
 
 
 def loop_options(params):
-    return ["-I", str(params), "-I", str(MODEL), "-y", str(MODEL), "-Y", ".sv"]
+    return ["-s", "tb", "-I", str(params), "-I", str(MODEL), "-I", str(BENCHES), "-y", str(MODEL), "-Y", ".sv"]
 
 
 def main():
@@ -138,6 +141,11 @@ def main():
         reset = figures(text, ["failures", "unknown_outputs"])
         failures += reset["failures"]
 
+        ideal_text = timed("ideal", simulate, work, "ideal", [*RTL, IDEAL_BENCH], ["-s", "tb", "-I", str(BENCHES)],
+                           IDEAL_END, 300)
+        ideal = figures(ideal_text, ["failures", "monitor_lock_rises", "count_mixed_reads"])
+        failures += ideal["failures"]
+
         params = pathlib.Path(args.params).resolve()
         if not (params / "rajtik_params.svh").is_file():
             raise RunError(f"{params / 'rajtik_params.svh'}: not found")
@@ -163,16 +171,19 @@ def main():
             counts = figures(text, ["failures", "false_flags"])
             failures += counts["failures"]
             false_flags += counts["false_flags"]
-        detect = detect_cycles(texts["loop"])
+        detect, detect_case = detect_cycles(texts["loop"] + "\n" + ideal_text)
     except RunError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent.items()))
+    print(f"monitor detection: worst at {detect_case}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"monitor_detect_cycles = {detect}")
     print(f"monitor_false_flags = {false_flags}")
+    print(f"monitor_lock_rises = {ideal['monitor_lock_rises']}")
+    print(f"count_mixed_reads = {ideal['count_mixed_reads']}")
     return 0
 
 

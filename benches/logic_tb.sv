@@ -41,29 +41,8 @@ module tb;
   // trim target as a fraction of 16·N counts
   localparam real WANTED_STEP = 0.465;
 
-  // logic pins
-  logic       ref_clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic [4:0] reg_addr = 5'h00;
-  logic [7:0] reg_wdata = 8'h00;
-  logic       reg_write = 1'b0;
-  logic [7:0] reg_rdata;
-  logic       en;
-  logic       pden;
-  logic       hold;
-  logic [1:0] preset;
-  logic       fup;
-  logic       fdn;
-  logic       cmpck;
-  logic [2:0] band;
-  logic [1:0] div;
-  logic [3:0] trim;
-  logic       lock;
-  logic       loss_of_lock;
-  logic       band_fail;
-  logic       trim_fail;
-  logic       vint_warn;
-  logic       mon_flag;
+
+  `include "logic_port.svh"
 
   // model pins
   real  vdd = 1.2;
@@ -150,17 +129,6 @@ module tb;
 
   always #10000 ref_clk = ~ref_clk;
 
-  // checks
-  integer failures = 0;
-  integer checks = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s (at %.3f us)", what, $realtime / 1.0e6);
-    end
-  endtask
 
   // band and trim never move while the detector runs
   always @(band or trim)
@@ -202,22 +170,7 @@ module tb;
       end
     end
 
-  // register port
-  task automatic write_register(input logic [4:0] address, input logic [7:0] data);
-    @(negedge ref_clk);
-    reg_addr = address;
-    reg_wdata = data;
-    reg_write = 1'b1;
-    @(negedge ref_clk);
-    reg_write = 1'b0;
-  endtask
 
-  task automatic read_register(input logic [4:0] address, output logic [7:0] data);
-    @(negedge ref_clk);
-    reg_addr = address;
-    @(negedge ref_clk);
-    data = reg_rdata;
-  endtask
 
   task automatic expect_register(input logic [4:0] address, input logic [7:0] wanted, input string what);
     logic [7:0] value;
@@ -226,22 +179,8 @@ module tb;
                                       value, wanted));
   endtask
 
-  function automatic logic [7:0] mode_bits(input integer n);
-    mode_bits = n == 10 ? 8'h04 : (n == 12 ? 8'h08 : 8'h00);
-  endfunction
 
   // waits
-  task automatic wait_state(input logic [3:0] wanted, input integer limit, input string what);
-    integer cycles;
-    cycles = 0;
-    while (calibration.state !== wanted && cycles < limit) begin
-      @(posedge ref_clk);
-      cycles++;
-    end
-    check(calibration.state === wanted, $sformatf("%s: state %0d not reached in %0d cycles", what, wanted,
-                                                  limit));
-  endtask
-
   task automatic wait_end(input integer limit, output integer cycles);
     cycles = 0;
     while (calibration.state !== S_LOCKED && calibration.state !== S_FAILED && cycles < limit) begin
@@ -455,6 +394,8 @@ module tb;
     check(band_fail === 1'b1 && calibration.state === S_FAILED, $sformatf("%s: BAND_FAIL", what));
     check(visited[S_BAND_EDGE], $sformatf("%s: the end band was counted again", what));
     check(pden === 1'b0 && lock === 1'b0, $sformatf("%s: PDEN and LOCK low in the stop state", what));
+    check(en === 1'b1 && hold === 1'b1 && preset === 2'b01 && fup === 1'b0 && fdn === 1'b0,
+          $sformatf("%s: EN and HOLD high, PRESET at vmid in the stop state", what));
   endtask
 
   // trim alone, with the band written and the search skipped
@@ -595,12 +536,21 @@ module tb;
       next_cycle;
   endtask
 
+  // a 16-bit register read as its low byte and then its high byte, one cycle apart
+  task automatic read_pair(input logic [4:0] low_address, output logic [15:0] value);
+    @(negedge ref_clk);
+    reg_addr = low_address;
+    @(negedge ref_clk);
+    value[7:0] = reg_rdata;
+    reg_addr = low_address + 5'd1;
+    @(negedge ref_clk);
+    value[15:8] = reg_rdata;
+  endtask
+
   task automatic read_monitor_count(output integer value);
-    logic [7:0] low;
-    logic [7:0] high;
-    read_register(MON_COUNT_LOW, low);
-    read_register(MON_COUNT_HIGH, high);
-    value = {high, low};
+    logic [15:0] pair;
+    read_pair(MON_COUNT_LOW, pair);
+    value = pair;
   endtask
 
   // Copies of the monitor on the same TAP count, started eight cycles apart, so that one onset
@@ -616,17 +566,43 @@ module tb;
   logic [15:0]       copy_count [COPIES];
   logic [7:0]        copy_timer [COPIES];
 
-  // the copies are clocked only in the monitor cases, so the other cases and the ramps skip them
+  // The copies are clocked and fed only in the monitor cases, so the other cases and the ramps
+  // skip them. Their TAP count is held otherwise, because every change of it runs the adders and
+  // comparators of all the copies.
+  logic [9:0] copy_tap_count;
   assign copy_clock = ref_clk & copy_clock_on;
+  assign copy_tap_count = copy_clock_on ? calibration.tap_count : 10'd0;
+
+  // cycles since the onset, and the cycle in which each copy's flag rose
+  integer onset_cycles = 0;
+  integer copy_rise [COPIES];
 
   for (genvar k = 0; k < COPIES; k++) begin : copies
     rajtik_monitor #(.COUNT_WIDTH(10)) monitor (
       .clk(copy_clock), .rst_n(calibration.ref_rst_n), .run(copy_run[k]), .mode(div),
-      .tap_count(calibration.tap_count), .clear(copy_clear), .far(copy_far[k]), .flag(copy_flag[k]),
+      .tap_count(copy_tap_count), .clear(copy_clear), .far(copy_far[k]), .flag(copy_flag[k]),
       .count(copy_count[k])
     );
     assign copy_timer[k] = monitor.timer;
+
+    always @(posedge copy_flag[k])
+      if (copy_rise[k] < 0)
+        copy_rise[k] = onset_cycles + 1;
   end
+
+  // The TAP count that the monitor sums, one sample a cycle. Every phase of the window is judged
+  // from it after the run, and the copies check that judgement at 32 phases.
+  localparam integer TRACE_LENGTH = 2048;
+
+  bit     trace_on = 1'b0;
+  integer trace_length = 0;
+  integer trace [TRACE_LENGTH];
+
+  always @(negedge ref_clk)
+    if (trace_on && trace_length < TRACE_LENGTH) begin
+      trace[trace_length] = calibration.tap_count;
+      trace_length++;
+    end
 
   task automatic clear_flags;
     write_register(STATUS, 8'h22);
@@ -638,13 +614,14 @@ module tb;
   // one onset of the error after a full window of every copy without a flag
   task automatic monitor_onset(input integer n, input integer sign, input integer phase);
     string what;
-    integer cycles;
     integer value;
-    integer detect [COPIES];
     integer detect_logic;
+    integer onset_sample;
     integer copy_phase [COPIES];
-    what = $sformatf("monitor detect: N = %0d, error %s1%%", n, sign > 0 ? "+" : "-");
+    what = $sformatf("monitor detect: loop, N = %0d, error %s1%%", n, sign > 0 ? "+" : "-");
     clear_flags;
+    trace_length = 0;
+    trace_on = 1'b1;
     repeat (WINDOW) next_cycle;
     while (calibration.monitor.timer !== 8'(WINDOW - 1 - phase))
       next_cycle;
@@ -652,33 +629,39 @@ module tb;
           $sformatf("%s: locked, every window within one count before the onset", what));
 
     for (int k = 0; k < COPIES; k++) begin
-      detect[k] = -1;
+      copy_rise[k] = -1;
       copy_phase[k] = WINDOW - 1 - copy_timer[k];
     end
+    onset_cycles = 0;
+    onset_sample = trace_length - 1;
     detect_logic = -1;
     miscount_sum = 100 - n / 2;
     miscount = sign;
-    cycles = 0;
-    while ((detect_logic < 0 || copy_flag != '1) && cycles < DETECT_SPAN) begin
+
+    // on to the end of the first whole window at every phase
+    while ((detect_logic < 0 || copy_flag != '1 || onset_cycles < 2 * WINDOW + 8)
+           && onset_cycles < DETECT_SPAN) begin
       next_cycle;
-      cycles++;
-      for (int k = 0; k < COPIES; k++)
-        if (detect[k] < 0 && copy_flag[k] === 1'b1)
-          detect[k] = cycles;
+      onset_cycles++;
       if (detect_logic < 0 && mon_flag === 1'b1)
-        detect_logic = cycles;
+        detect_logic = onset_cycles;
     end
     miscount = 0;
+    trace_on = 1'b0;
 
     for (int k = 0; k < COPIES; k++)
-      if (detect[k] >= 0)
-        $display("%s, phase %0d, flag after %0d cycles", what, copy_phase[k], detect[k]);
+      if (copy_rise[k] >= 0)
+        $display("%s, phase %0d, flag after %0d cycles", what, copy_phase[k], copy_rise[k]);
       else
-        $display("%s, phase %0d, no flag within %0d cycles", what, copy_phase[k], DETECT_SPAN);
+        $display("%s, phase %0d, no flag within %0d cycles", what, copy_phase[k], onset_cycles);
+    $write("monitor trace: loop, N = %0d, error %s1%%, onset at %0d:", n, sign > 0 ? "+" : "-", WINDOW);
+    for (int j = onset_sample - WINDOW; j < trace_length; j++)
+      $write(" %0d", trace[j]);
+    $write("\n");
     check(copy_flag === '1, $sformatf("%s: every copy flagged", what));
-    check(detect_logic >= 0 && detect_logic == detect[0],
+    check(detect_logic >= 0 && detect_logic == copy_rise[0],
           $sformatf("%s: MON_FLAG after %0d cycles at phase %0d, its copy after %0d", what, detect_logic, phase,
-                    detect[0]));
+                    copy_rise[0]));
     read_monitor_count(value);
     check(loss_of_lock === 1'b1, $sformatf("%s: LOSS_OF_LOCK follows MON_FLAG", what));
     check(sign > 0 ? value >= 32 * n + 2 : value <= 32 * n - 2,
@@ -724,7 +707,7 @@ module tb;
 
     // back to a clean lock, with both sticky bits cleared
     clear_flags;
-    wait_state(S_LOCKED, 500, $sformatf("%s: lock again", what));
+    wait_state(S_LOCKED, 3 * WINDOW, $sformatf("%s: lock again", what));
     expect_register(STATUS, with_trim_fail(8'h01), $sformatf("%s: MON_FLAG and LOSS_OF_LOCK cleared", what));
     copy_clock_on = 1'b0;
   endtask
@@ -899,7 +882,13 @@ module tb;
     end
     $display("slip: LOSS_OF_LOCK after %0d cycles", cycles);
     check(loss_of_lock === 1'b1 && lock === 1'b0, "slip: one swallowed FB pulse sets LOSS_OF_LOCK within 64 cycles");
-    wait_state(S_LOCKED, 500, "slip: lock again");
+    cycles = 0;
+    while (lock !== 1'b1 && cycles < 3 * WINDOW) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    $display("slip: LOCK again after %0d cycles", cycles);
+    check(lock === 1'b1, "slip: lock again");
     check(loss_of_lock === 1'b1, "slip: LOSS_OF_LOCK stays set");
     write_register(STATUS, 8'h02);
     expect_register(STATUS, with_trim_fail(8'h01), "LOSS_OF_LOCK cleared by writing 1, LOCK kept");

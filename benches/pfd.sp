@@ -1,4 +1,4 @@
-pfd bench: both-on time at zero phase error, pulse widths at 1 ns lead and lag
+pfd bench: both-on time at zero phase error, pulse widths at 1 ns lead and lag, aligned-cycle charge across the integral window
 .include $ROOT/spice/wl_pfd.spice
 .include $ROOT/spice/wl_cpi.spice
 .include $ROOT/spice/wl_cpp.spice
@@ -37,7 +37,8 @@ xwlp UP UPB DN DNB 0 0 0 VDD VDD 0 IREF VPROP 0 wl_cpp
 xlpf VDD 0 VINT VPROP lpf
 xwlf VINT VPROP 0 wl_lpf
 
-.option method=trap
+* the aligned cycle's net charge is a few tens of aC, far below the default charge tolerance
+.option method=trap chgtol=1e-16
 .control
 set num_threads=1
 tran 20p 110n
@@ -66,5 +67,37 @@ let up_lead_ns = (lf - lr) * 1e9
 let dn_lag_ns = (gf - gr) * 1e9
 echo "up_lead_ns = $&up_lead_ns"
 echo "dn_lag_ns = $&dn_lag_ns"
+
+* first aligned cycle with vint at 0.30, 0.34, 0.66 and 0.70 of vdd
+let supply = v(vdd)[0]
+set supply = "$&supply"
+
+let level = 0.30 * $supply
+alter vint dc = $&level
+tran 20p 24n
+meas tran q30 integ i(vint) from = 4n to = 24n
+let offset_030 = q30 / 3u * 1e12
+echo "offset_030_ps = $&offset_030"
+
+let level = 0.34 * $supply
+alter vint dc = $&level
+tran 20p 24n
+meas tran q34 integ i(vint) from = 4n to = 24n
+let offset_034 = q34 / 3u * 1e12
+echo "offset_034_ps = $&offset_034"
+
+let level = 0.66 * $supply
+alter vint dc = $&level
+tran 20p 24n
+meas tran q66 integ i(vint) from = 4n to = 24n
+let offset_066 = q66 / 3u * 1e12
+echo "offset_066_ps = $&offset_066"
+
+let level = 0.70 * $supply
+alter vint dc = $&level
+tran 20p 24n
+meas tran q70 integ i(vint) from = 4n to = 24n
+let offset_070 = q70 / 3u * 1e12
+echo "offset_070_ps = $&offset_070"
 .endc
 .end

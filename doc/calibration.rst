@@ -66,14 +66,16 @@ In acquire and locked, TAP is counted over back-to-back windows of 32 cycles. FB
 - WLO or WHI, sampled after the comparator clock's falling edge and synchronised, sets ``VINT_WARN`` for as long as it lasts
 - BAND and TRIM never change; only a new start runs the search again
 
-The frequency monitor counts TAP over back-to-back windows of 256 cycles against 32·N (256, 320 and 384 at N = 8, 10 and 12) from the same synchronised count. It starts with the first ``LOCK`` after a start and keeps counting while the logic reacquires after a loss, until the next start or a disable. A 1% error moves a window by 2.56 to 3.84 counts, so it is flagged within two windows of its onset. ``MON_COUNT`` holds the count of the last complete window.
+The frequency monitor counts TAP over back-to-back windows of 256 cycles against 32·N (256, 320 and 384 at N = 8, 10 and 12) from the same synchronised count. It starts with the first ``LOCK`` after a start and keeps counting while the logic reacquires after a loss, until the next start or a disable. A 1% error moves a window by 2.56 to 3.84 counts, so it is flagged within two windows of its onset. ``MON_COUNT`` holds the count of the last complete window. A steady error below one count a window, 1/(32·N), is never flagged, and one above two counts, 2/(32·N), flags every window.
+
+After a loss, ``LOCK`` rises again only when four good windows have followed it and a monitor window that began no earlier than the loss has ended within one count of 32·N. A 32-cycle window moves by only 0.32 to 0.48 counts at a 1% error, so without that rule ``LOCK`` would rise between flagged monitor windows for as long as the error lasts.
 
 Loss of lock does not restart the sequence by itself. The comparator clock CMPCK is REF/8, made by the logic.
 
 Registers
 ---------
 
-A synchronous port in the REF domain (address 5 bits, data 8 bits, write strobe, read data registered). Unused addresses read 0.
+A synchronous port in the REF domain (address 5 bits, data 8 bits, write strobe, read data registered). Unused addresses read 0. COUNT and MON_COUNT are read low byte first. The read of the low byte keeps the high byte of the same value for the read that follows, so a count that changes between the two reads is never mixed.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +108,11 @@ A synchronous port in the REF domain (address 5 bits, data 8 bits, write strobe,
    * - 0x05, 0x06
      - COUNT
      - r
-     - last count of the search or trim, 16 bits
+     - last count of the search or trim, 16 bits, low byte first
    * - 0x07, 0x08
      - MON_COUNT
      - r
-     - monitor count over 256 cycles, 16 bits
+     - monitor count over 256 cycles, 16 bits, low byte first
    * - 0x09
      - WAIT_BIAS
      - rw

@@ -230,7 +230,7 @@ The port is synchronous to REF, with a 5-bit address and 8-bit data. Read data i
      - 8
      - settling after FUP or FDN rises, at least 1
 
-Sticky bits are cleared by writing 1 to them. The sequencer's states and every rule of the search and the trim are given in Calibration logic and behavioural model, and the module structure in the logic's own README.
+Sticky bits are cleared by writing 1 to them. COUNT and MON_COUNT are read low byte first. The read of the low byte keeps the high byte of the same value for the read of the high byte, so a count that changes between the two reads is never mixed. The sequencer's states and every rule of the search and the trim are given in Calibration logic and behavioural model, and the module structure in the logic's own README.
 
 Start-up and calibration
 ------------------------
@@ -239,9 +239,9 @@ After reset the logic is idle, with EN and PDEN low, HOLD high and vint preset t
 
 1. Bias. EN rises and the logic waits ``WAIT_BIAS`` (1.28 µs by default). The bias settles within 0.33 µs at every corner.
 2. Preset. BAND is set to 4 and vint is charged to vmid through the ladder for ``WAIT_PRESET`` (3.04 µs by default, 25% beyond the slowest corner's settling).
-3. Band search. Three binary trials of 32 REF cycles against 4·N, then the chosen band and its neighbour over 128 cycles each against 16·N, keeping the nearer on a logarithmic scale. An end band that misses the target at vmid is counted again at vth or vtl and kept only with a 10% drift allowance, else ``BAND_FAIL`` stops the sequence with PDEN low.
+3. Band search. Three binary trials of 32 REF cycles against 4·N, then the chosen band and its neighbour over 128 cycles each against 16·N, keeping the nearer on a logarithmic scale. An end band that misses the target at vmid is counted again at vth or vtl and kept only with a 10% drift allowance, else ``BAND_FAIL`` stops the sequence in FAILED. FAILED has no action of its own, so EN and HOLD stay high, PDEN stays low, vint is held at vmid and the end band stays applied. The bias and the oscillator therefore keep running open loop in band 0 or 7, off the target, until a start, a disable or a reset, which lets BAND and COUNT be read and the start be repeated without a new bias settling.
 4. Gain trim. With vint held and TRIM at 6, the proportional pump is forced up and then down, TAP is counted over 128 cycles each, and the code that brings the step to 0.465·16·N counts is chosen. A code beyond either end sets ``TRIM_FAIL``, and the end code is used.
-5. Acquire. PRESET and HOLD fall and PDEN rises. ``LOCK`` rises after four windows of 32 cycles in a row with the TAP count within ±1 of 4·N, no FB cycle slip and neither comparator firing.
+5. Acquire. PRESET and HOLD fall and PDEN rises. ``LOCK`` rises after four windows of 32 cycles in a row with the TAP count within ±1 of 4·N, no FB cycle slip and neither comparator firing. After a loss it also waits for a monitor window within its limit (section Frequency monitor).
 6. Locked. BAND and TRIM are frozen. The frequency monitor, the slip detector and the window watch run until the next start.
 
 The whole sequence took 21.9 to 23.7 µs on the model (see Results). The band never changes without a new start, so the loop rides a temperature ramp on the integral node alone.
@@ -249,7 +249,7 @@ The whole sequence took 21.9 to 23.7 µs on the model (see Results). The band ne
 Frequency monitor
 -----------------
 
-The monitor starts with the first LOCK after a start and runs until the next start, a disable or a reset, so it keeps counting while the sequencer reacquires after a loss. It sums the synchronised TAP count over back-to-back windows of 256 REF cycles and compares each sum with 32·N (256, 320 or 384). A window off by two counts or more sets MON_FLAG at its last cycle and LOSS_OF_LOCK one cycle later, both sticky, and clears LOCK. MON_COUNT holds the sum of the last complete window. A 1% error moves a whole window by 2.56 to 3.84 counts, so the window after the onset is always flagged, and the flag rises at most 512 cycles after the onset. A locked loop reads 32·N within one count. Note that acquire judges 32-cycle windows, which cannot see a 1% error, so LOCK can rise again while such an error lasts (design review M-1). LOSS_OF_LOCK and MON_FLAG stay set.
+The monitor starts with the first LOCK after a start and runs until the next start, a disable or a reset, so it keeps counting while the sequencer reacquires after a loss. It sums the synchronised TAP count over back-to-back windows of 256 REF cycles and compares each sum with 32·N (256, 320 or 384). A window off by two counts or more sets MON_FLAG at its last cycle and LOSS_OF_LOCK one cycle later, both sticky, and clears LOCK. MON_COUNT holds the sum of the last complete window, and a locked loop reads 32·N within one count. A steady error below one count a window, 1/(32·N), is never flagged, and one above two counts, 2/(32·N), flags every window (0.39 and 0.78% at N = 8, 0.26 and 0.52% at N = 12). In between, a window is flagged when the quantisation of its count adds up to two, so a steady 0.5% error flags one window in four at N = 8, two or three in four at N = 10 and every window at N = 12 (logic bench, ideal clocks). A 1% error is therefore flagged at most 512 cycles after its onset, at any phase of the window. After a loss, LOCK rises again only when four good 32-cycle windows have followed it and a monitor window that began no earlier than the loss has ended within one count, so LOCK stays low for as long as a 1% error lasts. A loop back on frequency relocks 256 to 544 cycles after the loss.
 
 Results
 -------

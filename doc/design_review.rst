@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Sixteen codes cannot span 0.5 to 2 in steps of 8% or less, and the count error then moves the bandwidth out of its row.
      - high
      - Both pumps scale as 15 + code units, one forced pair of counts at code 6 measures the gain, and the nearest code is computed.
-     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_low``, ``cpi_trim_high``, ``cpp_trim_low``, ``cpp_trim_high``). The model bench's bandwidth after the logic's trim at every corner, N and temperature end (row ``bandwidth``) and the logic bench's trims beyond either end (row ``logic_bench``). No logic case places the count difference one count either side of a code boundary, and there is no unit test of the code table yet.
+     - cpi and cpp benches at TRIM 0 and 15 (rows ``cpi_trim_low``, ``cpi_trim_high``, ``cpp_trim_low``, ``cpp_trim_high``). The model bench's bandwidth after the logic's trim at every corner, N and temperature end (row ``bandwidth``) the logic bench's trims beyond either end and its trims with the count difference one count either side of a code boundary in each mode (row ``logic_bench``), and ``tests/test_trim_table.py``, which checks the code table's range of 2 and its largest step of 1/15 (6.7%) and runs the solver over every count difference from -3 to 400.
    * - DR-5
      - Comparators clocked at REF/8 with 50% duty put sidebands of -28 dBc at 600 plus or minus 6.25 MHz.
      - high
@@ -214,7 +214,7 @@ The drawn ring (``layout/ring.tcl``), its schematic with the phase loads and the
 Monitor, logic flow and noise budget
 ------------------------------------
 
-The frequency monitor with its registers and logic-bench cases, the flow's constraints, script and report parser, and the noise budget were given, with the specification and the plan, to a reviewer who had no part in them. The reviewer worked the cases by a logic-bench run with one added persistent-fault case at N = 12 on the typical parameters, a sweep of 9216 runs of the monitor alone in Icarus, two static timing runs of the routed logic at the slow library, the noise tests with four factors changed by hand, and one ngspice operating point. The full logic bench, the whole flow, the fast corner of the timing and the noise decks were not run for the review. The findings were not fixed in this change, because each would change code that the clean-clone CI run recorded in the datasheet had already judged. They stand open, in ``signoff/pending``.
+The frequency monitor with its registers and logic-bench cases, the flow's constraints, script and report parser, and the noise budget were given, with the specification and the plan, to a reviewer who had no part in them. The reviewer worked the cases by a logic-bench run with one added persistent-fault case at N = 12 on the typical parameters, a sweep of 9216 runs of the monitor alone in Icarus, two static timing runs of the routed logic at the slow library, the noise tests with four factors changed by hand, and one ngspice operating point. The full logic bench, the whole flow, the fast corner of the timing and the noise decks were not run for the review. The findings were fixed in a later change, and each now has a row or a test.
 
 .. list-table::
    :header-rows: 1
@@ -228,28 +228,28 @@ The frequency monitor with its registers and logic-bench cases, the flow's const
    * - M-1
      - A persistent +1% error at N = 12 (the bench's feedback-counter fault) held for 2048 REF cycles. MON_FLAG rises after 126 cycles, but acquire's 32-cycle windows read 48.48 counts against 48 and FB stays exact, so LOCK rises again about 128 cycles after each flagged window and is high for 48% of the time after the first flag. LOSS_OF_LOCK and MON_FLAG stay set.
      - medium
-     - Not made. After a loss raised by the monitor, acquire is to wait for a monitor window within ±1 count before LOCK may rise, with a bench check that LOCK stays low while the error lasts.
-     - Nothing yet (pending ``monitor_relock``).
+     - After any loss, LOCK rises only after four good acquire windows and a monitor window that began no earlier than the loss and ended within ±1 count (note monitor-relock).
+     - Row ``monitor_relock``: the logic bench holds a 1% error of each sign for ten monitor windows in each mode on ideal clocks and counts the rises of LOCK (60 on the earlier logic, 0 now).
    * - M-2
      - An ideal 1% step of TAP at every one of the 256 onset phases, six TAP sub-phases, each mode and both signs gives a worst detection of 460 REF cycles (N = 8, -1%, onset at phase 53), against the bench's 440. The bench tries every eighth phase, and its miscount starts at the first FB cycle.
      - low
-     - Not made. The bench is to try every onset phase at least from 40 to 80 and start the miscount at several points. The row still holds with 52 cycles to spare.
-     - Row ``monitor_detect`` (optimistic by 20 cycles, pending ``monitor_detect_sweep``).
+     - The testbench records the TAP count around each onset and the bench takes the worst over all 256 phases, for the loop's feedback-counter fault and for an ideal step at ten TAP sub-phases. Every monitor copy in the testbench must agree with the record at its own phase (note monitor-every-phase).
+     - Row ``monitor_detect``, the worst of every phase, mode and sign.
    * - M-3
      - MON_COUNT and COUNT are read as two bytes with no snapshot. At N = 8, windows of 255 and then 256 counts read as 511 or 0 when the two reads straddle the window's end.
      - low
-     - Not made. The high byte is to be held when the low byte is read.
-     - Nothing yet (pending ``count_snapshot``).
+     - A read of the low byte of COUNT or MON_COUNT keeps the high byte of the same value, which the next read returns (note count-snapshot).
+     - Row ``count_snapshot``: the logic bench reads both registers across their updates and counts values that are neither the old nor the new one.
    * - F-1
      - With the TAP port renamed in the constraints, ``openroad`` exits 0 with TAP as a virtual clock and the bench accepts the slack. ``check_setup`` lists 21 unclocked pins and 30 unconstrained endpoints only in a report that nothing reads.
      - medium
-     - Not made. The corner timing is to write the ``check_setup`` counts into its report, and the parser is to fail on a missing or nonzero count.
-     - Nothing yet (pending ``flow_unclocked_check``).
+     - Each corner's timing session writes the warnings raised while the constraints are read and the output of ``check_setup -verbose`` into a checks report. The bench prints each count and withholds the slack unless all are 0.
+     - Rows ``flow_constraint_warnings``, ``flow_no_input_delay``, ``flow_no_output_delay``, ``flow_unclocked_registers``, ``flow_multiple_clocks``, ``flow_unconstrained_endpoints``, ``flow_timing_loops`` and ``flow_generated_clocks``, and ``tests/test_flow_report.py`` on the reports of a flow run whose TAP port was renamed, which must fail.
    * - F-2
      - The bench reads only the detailed router's violations. Antenna, slew, capacitance and fanout violations are not parsed (all were 0 in the reviewer's run).
      - low
-     - Not made. Those counts are to be parsed and held at zero.
-     - Nothing yet (pending ``flow_other_violations``).
+     - The checks report also holds the slew, capacitance and fanout limits with their violators and the antenna check, and the parser fails on a missing section or an unreadable count.
+     - Rows ``flow_max_slew``, ``flow_max_capacitance``, ``flow_max_fanout`` and ``flow_antenna``, and ``tests/test_flow_report.py`` with each section missing and with garbled counts.
    * - N-1
      - Four factor changes in the budget (the 1/2 of the phase noise, the 2 of the ring term, the 1/2 of the converter term in the figure of merit, and the converter's referral to vint, a factor of about 18 on the dominant term) each pass ``tests/test_noise.py`` and the whole test suite.
      - medium
@@ -269,7 +269,7 @@ The frequency monitor with its registers and logic-bench cases, the flow's const
 Changes to the plan after the landings
 --------------------------------------
 
-Each change below comes from a figure measured on the landed design, by the project's own runs or by runs made at a review. The change to the converter and the loop (P-1) then went to a reviewer who had no part in it, whose findings are J-1 to J-5. No requirement was eased. P-1, P-3 and J-1 to J-5 are built. P-2 stands in ``signoff/pending`` until the integral pump is redesigned.
+Each change below comes from a figure measured on the landed design, by the project's own runs or by runs made at a review. The change to the converter and the loop (P-1) then went to a reviewer who had no part in it, whose findings are J-1 to J-5. No requirement was eased. All of them are built.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +288,8 @@ Each change below comes from a figure measured on the landed design, by the proj
    * - P-2
      - The pfd bench holds vint at mid-window only. With vint at 0.70 of VDD the net charge of an aligned cycle reads -112 ps at ss and 125 °C and -190 ps at ss and -40 °C, because the cpi follower stops following, and +58 ps at 0.30 of VDD, against the ±25 ps row.
      - high
-     - Not made yet. The follower keeps its headroom over the whole window, and the net charge holds ±25 ps from 0.30 to 0.70 of VDD at both temperature ends. The model's pump offset is fitted against vint.
-     - Nothing yet (pending ``pump_window``). Row ``pfd_offset`` holds vint at mid-window only.
+     - The follower is a two-stage amplifier with a weak-inversion NMOS pair, which keeps its headroom from 0.30 to 0.70 of VDD, and a replica of the up and down branches, held at vint by a second amplifier that trims the up source, matches the two currents at vint across the window. The dummy switch has the size of the output switch (note cpi-follower-window). The model adds the fitted aligned charge against vint during the both-on time.
+     - Rows ``pfd_offset``, ``pfd_offset_030``, ``pfd_offset_034``, ``pfd_offset_066`` and ``pfd_offset_070`` at both temperature ends of every corner, row ``cpi_mismatch``, and the model fit's aligned charge at the same five points, which the model bench's ramps carry.
    * - P-3
      - A fresh clone's ``.ci/run`` on an 8-core machine with a few other simulations beside it ended with SIGNOFF FAIL, because the model bench had not ended within its 30-minute time-out at any corner. Alone it took 24 to 25 minutes a corner, with its noise decks beside its fit, and the whole run 81 minutes.
      - high

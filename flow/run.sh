@@ -17,7 +17,7 @@ results=$work/results/ihp-sg13g2/rajtik_logic/base
 logs=$work/logs/ihp-sg13g2/rajtik_logic/base
 
 # stock flow from synthesis to the routed, extracted design, without the GDS
-rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work"/timing_*
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work"/timing_* "$work"/checks_*
 make --no-print-directory -C "$FLOW_HOME" \
   DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
   "$logs/6_report.log" > "$work/flow.log" 2>&1 || {
@@ -33,7 +33,7 @@ for corner in slow fast; do
   esac
   RAJTIK_CORNER=$corner RAJTIK_LIBERTY=$liberty RAJTIK_ODB=$results/6_final.odb \
   RAJTIK_SPEF=$results/6_final.spef RAJTIK_SDC=$flow/rajtik_logic.sdc \
-  RAJTIK_REPORT=$work/timing_$corner.rpt \
+  RAJTIK_REPORT=$work/timing_$corner.rpt RAJTIK_CHECKS=$work/checks_$corner.rpt \
     openroad -exit -no_init -threads "$cores" "$flow/corner_timing.tcl" \
     > "$work/timing_$corner.log" 2>&1 || {
     echo "flow: timing at $corner failed, see $work/timing_$corner.log" >&2

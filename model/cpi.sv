@@ -35,6 +35,7 @@ module cpi (
   real parameter_temp = 1.0e9;
   real up_k [0:4];
   real down_k [0:4];
+  real aligned_k [0:4];
   real trim0_ratio;
   real trim15_ratio;
   real pulse_gain;
@@ -53,6 +54,11 @@ module cpi (
       down_k[2] = `TQ(CPI_DN_A_K2);
       down_k[3] = `TQ(CPI_DN_A_K3);
       down_k[4] = `TQ(CPI_DN_A_K4);
+      aligned_k[0] = `TQ(CPI_ALIGNED_A_K0);
+      aligned_k[1] = `TQ(CPI_ALIGNED_A_K1);
+      aligned_k[2] = `TQ(CPI_ALIGNED_A_K2);
+      aligned_k[3] = `TQ(CPI_ALIGNED_A_K3);
+      aligned_k[4] = `TQ(CPI_ALIGNED_A_K4);
       trim0_ratio = `TQ(CPI_TRIM0_RATIO);
       trim15_ratio = `TQ(CPI_TRIM15_RATIO);
       pulse_gain = `TQ(CPI_PULSE_GAIN);
@@ -79,6 +85,20 @@ module cpi (
       2: window_current = k2 + (k3 - k2) * (position - 2.0);
       default: window_current = k3 + (k4 - k3) * (position - 3.0);
     endcase
+  endfunction
+
+  // switch charge of the both-on time against vint, knots at 0.30, 0.34, 0.50, 0.66 and 0.70
+  function automatic real aligned_current(input real fraction);
+    real position;
+    position = clip(fraction, 0.30, 0.70);
+    if (position < 0.34)
+      aligned_current = aligned_k[0] + (aligned_k[1] - aligned_k[0]) * (position - 0.30) / 0.04;
+    else if (position < 0.50)
+      aligned_current = aligned_k[1] + (aligned_k[2] - aligned_k[1]) * (position - 0.34) / 0.16;
+    else if (position < 0.66)
+      aligned_current = aligned_k[2] + (aligned_k[3] - aligned_k[2]) * (position - 0.50) / 0.16;
+    else
+      aligned_current = aligned_k[3] + (aligned_k[4] - aligned_k[3]) * (position - 0.66) / 0.04;
   endfunction
 
   function automatic real trim_scale(input integer code, input real at_0, input real at_15);
@@ -116,6 +136,8 @@ module cpi (
         IINT = IINT + pulse_gain * scale * up_current(fraction);
       if (DN === 1'b1)
         IINT = IINT - pulse_gain * scale * down_current(fraction);
+      if (UP === 1'b1 && DN === 1'b1)
+        IINT = IINT + aligned_current(fraction);
     end
 
     // preset through the ladder tap, with the fitted settling time constant

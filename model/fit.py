@@ -28,6 +28,9 @@ IREF_BENCH = 5e-6
 
 # phase difference of the leading and lagging cycles of the detector run
 PFD_STEP = 1e-9
+# vint fractions at which the pfd deck takes the integral pump's aligned charge
+WINDOW_KNOTS = (0.30, 0.34, 0.50, 0.66, 0.70)
+WINDOW_EDGES = tuple(f for f in WINDOW_KNOTS if f != 0.5)
 
 # ring points: start-up after the operating point, then the measured window
 RING_START = 3.5e-9
@@ -266,13 +269,17 @@ vintf VINTF 0 {0.50 * vdd}
 """
     control = []
     for slot, temp in enumerate(runner.temps):
-        control += [temperature_lines(temp), "tran 10p 92n 0 20p",
+        control += [temperature_lines(temp), f"alter vint dc = {0.5 * vdd:.6f}", "tran 10p 92n 0 20p",
                     "let integral = i(vint)", "let proportional = i(vamp)",
                     f"wrdata pfd_t{slot}.dat v(ref) v(fb) v(up) v(dn) integral proportional"]
-    runner.run(runner.deck("pfd", body, "\n".join(control)))
+        for fraction in WINDOW_EDGES:
+            control += [f"alter vint dc = {fraction * vdd:.6f}", "tran 10p 24n 0 20p", "let integral = i(vint)",
+                        f"wrdata pfd_t{slot}_{fraction * 100:.0f}.dat integral"]
+    runner.run(runner.deck("pfd", body + "\n.option chgtol=1e-16\n", "\n".join(control)))
 
     figures = {key: [] for key in ("up_delay", "dn_delay", "up_reset", "dn_reset", "bothon", "skew",
-                                   "cpi_lead", "cpi_lag", "cpi_aligned", "cpp_lead", "cpp_lag", "cpp_aligned")}
+                                   "cpi_lead", "cpi_lag", "cpi_aligned", "cpp_lead", "cpp_lag", "cpp_aligned",
+                                   "cpi_first")}
     half = vdd / 2
     for slot in range(len(runner.temps)):
         data = runner.data("pfd", slot)
@@ -310,6 +317,18 @@ vintf VINTF 0 {0.50 * vdd}
             for label, start, stop in (("aligned", 24e-9, 44e-9), ("lead", 44e-9, 64e-9), ("lag", 83e-9, 92e-9)):
                 inside = (t >= start) & (t <= stop)
                 figures[f"{pump}_{label}"].append(float(np.trapezoid(current[inside], t[inside])))
+
+        # first aligned cycle at each knot of the window
+        first = {}
+        for fraction in WINDOW_KNOTS:
+            if fraction == 0.5:
+                t, current = data["time"], data["integral"]
+            else:
+                edge = runner.data("pfd", f"{slot}_{fraction * 100:.0f}")
+                t, current = edge["time"], edge["integral"]
+            inside = (t >= 4e-9) & (t <= 24e-9)
+            first[fraction] = float(np.trapezoid(current[inside], t[inside]))
+        figures["cpi_first"].append(first)
     return figures
 
 
@@ -711,6 +730,29 @@ def aligned_dn_delay(pfd, slot, currents, gain):
     return (low + high) / 2
 
 
+def aligned_extra(pfd, slot, currents, gain, dn_delay):
+    """Current for the both-on time that gives the model the aligned charge measured at each knot.
+
+    The static currents already move the model's charge across the window; the rest, mostly
+    switch charge that follows vint, is added while UP and DN are both high."""
+    up_current, down_current = currents
+    up_rise = pfd["up_delay"][slot]
+    dn_rise = pfd["skew"][slot] + dn_delay
+    later = max(up_rise, dn_rise)
+    up_width = later + pfd["up_reset"][slot] - up_rise
+    dn_width = later + pfd["dn_reset"][slot] - dn_rise
+    bothon = min(pfd["up_reset"][slot], pfd["dn_reset"][slot])
+    measured = pfd["cpi_first"][slot]
+    knots = [0.30, 0.40, 0.50, 0.60, 0.70]
+
+    def model_charge(fraction):
+        return gain * (np.interp(fraction, knots, up_current) * up_width
+                       - np.interp(fraction, knots, down_current) * dn_width)
+
+    return [float(((measured[f] - measured[0.5]) - (model_charge(f) - model_charge(0.5))) / bothon)
+            for f in WINDOW_KNOTS]
+
+
 def ring_tables(measured, temps):
     """Tuning tables at the three slots from the full run and the short ones."""
     slots = fitting.interpolate_temps(list(range(len(temps))), temps)
@@ -816,6 +858,7 @@ def main():
         # pulse gains of both pumps, and a DN delay that gives the aligned cycle's charge
         gains = {"cpi": [], "cpp": []}
         dn_delays = []
+        extras = []
         for slot in range(count):
             currents = {"cpi": (pumps[f"cpi_up_k2_t{slot}"], pumps[f"cpi_dn_k2_t{slot}"]),
                         "cpp": (pumps[f"cpp_up_mid_t{slot}"], pumps[f"cpp_dn_mid_t{slot}"])}
@@ -823,6 +866,8 @@ def main():
                 mean = sum(currents[pump]) / 2
                 gains[pump].append((pfd[f"{pump}_lead"][slot] - pfd[f"{pump}_lag"][slot]) / (2 * PFD_STEP * mean))
             dn_delays.append(aligned_dn_delay(pfd, slot, currents["cpi"], gains["cpi"][slot]))
+            window = ([pumps[f"cpi_up_k{k}_t{slot}"] for k in range(5)], [pumps[f"cpi_dn_k{k}_t{slot}"] for k in range(5)])
+            extras.append(aligned_extra(pfd, slot, window, gains["cpi"][slot], dn_delays[-1]))
 
         by_temp = {
             "BIAS_VTL_FRAC": slots(bias["vtl"]),
@@ -852,6 +897,8 @@ def main():
                     ratios.append((pumps[f"{pump}_up_trim{value}_t{slot}"] + pumps[f"{pump}_dn_trim{value}_t{slot}"])
                                   / 2 / nominal)
                 by_temp[f"{pump.upper()}_TRIM{value}_RATIO"] = slots(ratios)
+        for k in range(len(WINDOW_KNOTS)):
+            by_temp[f"CPI_ALIGNED_A_K{k}"] = slots([extras[slot][k] for slot in range(count)])
         by_temp["CPI_PRESET_TAU_S"] = slots(bias["tau"])
         by_temp["CPI_PULSE_GAIN"] = slots(gains["cpi"])
         by_temp["CPP_PULSE_GAIN"] = slots(gains["cpp"])
@@ -889,6 +936,8 @@ def main():
                 "pfd_bothon_s": slots(pfd["bothon"]),
                 "pfd_dn_delay_measured_s": slots(pfd["dn_delay"]),
                 "cpi_aligned_charge_c": slots(pfd["cpi_aligned"]),
+                "cpi_first_aligned_charge_c": {f"{f:.2f}": slots([pfd["cpi_first"][slot][f] for slot in range(count)])
+                                               for f in WINDOW_KNOTS},
                 "cpp_aligned_charge_c": slots(pfd["cpp_aligned"]),
                 "preset_to_5mv_s": slots(bias["preset"]),
                 "ring_band_mid_mhz": [[f / 1e6 for f in row] for row in ring["band_hz"]],

@@ -94,6 +94,7 @@ module rajtik_logic (
   logic [15:0] count;
   logic        watch;
   logic        monitor_far;
+  logic        monitor_good;
   logic [15:0] mon_count;
 
   rajtik_registers registers (
@@ -155,6 +156,7 @@ module rajtik_logic (
     .wlo              (wlo_held),
     .whi              (whi_held),
     .monitor_far      (monitor_far),
+    .monitor_good     (monitor_good),
     .state            (state),
     .idle             (idle),
     .start_allowed    (start_allowed),
@@ -185,6 +187,7 @@ module rajtik_logic (
     .tap_count (tap_count),
     .clear     (clear_monitor),
     .far       (monitor_far),
+    .good      (monitor_good),
     .flag      (mon_flag),
     .count     (mon_count)
   );

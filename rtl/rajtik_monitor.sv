@@ -10,6 +10,7 @@ module rajtik_monitor #(
   input  logic [COUNT_WIDTH-1:0] tap_count,
   input  logic                   clear,
   output logic                   far,
+  output logic                   good,
   output logic                   flag,
   output logic [15:0]            count
 );
@@ -51,11 +52,13 @@ module rajtik_monitor #(
       timer <= 8'd255;
       total <= '0;
       far <= 1'b0;
+      good <= 1'b0;
       flag <= 1'b0;
       count <= '0;
     end else begin
       tap_previous <= tap_count;
       far <= window_end && !near;
+      good <= window_end && near;
 
       if (!run) begin
         timer <= 8'd255;

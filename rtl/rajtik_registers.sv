@@ -132,9 +132,23 @@ module rajtik_registers (
   logic [7:0] count_high;
   logic [7:0] mon_count_low;
   logic [7:0] mon_count_high;
+  logic [7:0] count_high_held;
+  logic [7:0] mon_count_high_held;
 
   assign {count_high, count_low} = count;
   assign {mon_count_high, mon_count_low} = mon_count;
+
+  // a read of a low byte holds the high byte of the same value for the read that follows
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_high_held <= 8'h00;
+      mon_count_high_held <= 8'h00;
+    end else begin
+      if (reg_addr == ADDR_COUNT_LOW)
+        count_high_held <= count_high;
+      if (reg_addr == ADDR_MON_COUNT_LOW)
+        mon_count_high_held <= mon_count_high;
+    end
 
   always_comb begin
     read_value = 8'h00;
@@ -145,9 +159,9 @@ module rajtik_registers (
       ADDR_STATUS:           read_value = {cfg_error, busy, mon_flag, vint_warn, trim_fail, band_fail, loss_of_lock, lock};
       ADDR_STATE:            read_value = {4'b0000, state};
       ADDR_COUNT_LOW:        read_value = count_low;
-      ADDR_COUNT_HIGH:       read_value = count_high;
+      ADDR_COUNT_HIGH:       read_value = count_high_held;
       ADDR_MON_COUNT_LOW:    read_value = mon_count_low;
-      ADDR_MON_COUNT_HIGH:   read_value = mon_count_high;
+      ADDR_MON_COUNT_HIGH:   read_value = mon_count_high_held;
       ADDR_WAIT_BIAS:        read_value = wait_bias;
       ADDR_WAIT_PRESET:      read_value = wait_preset;
       ADDR_WAIT_PRESET_EDGE: read_value = wait_preset_edge;

@@ -26,6 +26,7 @@ module rajtik_sequencer #(
   input  logic                   wlo,
   input  logic                   whi,
   input  logic                   monitor_far,
+  input  logic                   monitor_good,
 
   output logic [3:0]             state,
   output logic                   idle,
@@ -158,8 +159,10 @@ module rajtik_sequencer #(
 
   // lock
   logic [1:0]             discard;
-  logic [2:0]             good_windows;
+  logic [1:0]             good_windows;
   logic                   window_warned;
+  logic                   relock_wait;
+  logic                   relock_partial;
   logic                   tap_near;
   logic                   tap_far;
   logic                   fb_exact;
@@ -212,6 +215,8 @@ module rajtik_sequencer #(
       discard <= '0;
       good_windows <= '0;
       window_warned <= 1'b0;
+      relock_wait <= 1'b0;
+      relock_partial <= 1'b0;
     end else begin
       solver_go <= 1'b0;
       fb_previous <= fb_count;
@@ -233,6 +238,7 @@ module rajtik_sequencer #(
         trim_fail <= 1'b0;
         vint_warn <= 1'b0;
         watch <= 1'b0;
+        relock_wait <= 1'b0;
         timer <= {2'b00, wait_bias} - 1'b1;
         settling <= 1'b1;
 
@@ -246,6 +252,7 @@ module rajtik_sequencer #(
         fdn <= 1'b0;
         vint_warn <= 1'b0;
         watch <= 1'b0;
+        relock_wait <= 1'b0;
         if (band_write)
           band <= write_data[2:0];
         if (trim_write)
@@ -441,6 +448,13 @@ module rajtik_sequencer #(
               if (wlo || whi)
                 window_warned <= 1'b1;
 
+              // a monitor window that began before a loss does not count towards the relock
+              if (monitor_good || monitor_far) begin
+                relock_partial <= 1'b0;
+                if (monitor_good && !relock_partial)
+                  relock_wait <= 1'b0;
+              end
+
               if (current == LOCKED) begin
                 vint_warn <= wlo || whi;
                 if (fb_step != 1) begin
@@ -448,6 +462,8 @@ module rajtik_sequencer #(
                   loss_of_lock <= 1'b1;
                   vint_warn <= 1'b0;
                   good_windows <= '0;
+                  relock_wait <= 1'b1;
+                  relock_partial <= !monitor_good;
                 end
               end
 
@@ -460,8 +476,9 @@ module rajtik_sequencer #(
                   discard <= discard - 1'b1;
                 else if (current == ACQUIRE) begin
                   if (tap_near && fb_exact && !window_warned && !(wlo || whi)) begin
-                    good_windows <= good_windows + 1'b1;
-                    if (good_windows == 3'd3)
+                    if (good_windows != 2'd3)
+                      good_windows <= good_windows + 1'b1;
+                    else if (!relock_wait)
                       current <= LOCKED;
                   end else
                     good_windows <= '0;
@@ -470,13 +487,18 @@ module rajtik_sequencer #(
                   loss_of_lock <= 1'b1;
                   vint_warn <= 1'b0;
                   good_windows <= '0;
+                  relock_wait <= 1'b1;
+                  relock_partial <= !monitor_good;
                 end
               end
 
-              // a monitor window off by 2 or more counts as a loss too
+              // A monitor window off by 2 or more counts as a loss too. Its successor begins in
+              // this cycle, so it is a whole window for the relock.
               if (monitor_far) begin
                 loss_of_lock <= 1'b1;
                 good_windows <= '0;
+                relock_wait <= 1'b1;
+                relock_partial <= 1'b0;
                 if (current == LOCKED) begin
                   current <= ACQUIRE;
                   vint_warn <= 1'b0;

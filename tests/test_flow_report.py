@@ -2,7 +2,8 @@ import pathlib
 
 import pytest
 
-from rajtik.flow_report import ReportError, cell_usage, corner_slacks, read, route_violations, worst_slacks
+from rajtik.flow_report import (CHECKS, SECTIONS, ReportError, cell_usage, corner_checks, corner_slacks, figures,
+                                 read, route_violations, worst_checks, worst_slacks)
 
 CASES = pathlib.Path(__file__).parent / "cases" / "flow"
 
@@ -94,3 +95,108 @@ def test_cell_usage_known_values():
 def test_cell_usage_without_table_fails():
     with pytest.raises(ReportError, match="cell type"):
         cell_usage("Design area 74739 um^2 46% utilization.\n")
+
+
+def clean_checks():
+    return {name: 0 for name in CHECKS}
+
+
+def without_section(text, name):
+    """The report with one section, heading and body, taken out."""
+    kept = []
+    skipping = False
+    for line in text.splitlines():
+        if line.startswith("section ") or line == "end":
+            skipping = line.split()[:2] == ["section", name]
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def test_clean_checks():
+    for corner in ("slow", "fast"):
+        assert corner_checks(read(CASES / f"checks_{corner}.rpt"), corner) == clean_checks()
+
+
+def test_violations_counted():
+    counts = corner_checks(read(CASES / "checks_violations.rpt"), "slow")
+    assert counts == dict(clean_checks(), constraint_warnings=1, no_input_delay_ports=1, unclocked_registers=1,
+                          unconstrained_endpoints=2, max_slew_violations=2, max_capacitance_violations=2,
+                          max_fanout_violations=1, antenna_violations=1)
+
+
+def test_renamed_clock_port_is_caught():
+    reports = {corner: corner_checks(read(CASES / f"checks_renamed_{corner}.rpt"), corner)
+               for corner in ("slow", "fast")}
+    assert reports["slow"] == reports["fast"] == dict(clean_checks(), constraint_warnings=2, no_input_delay_ports=1,
+                                                      unclocked_registers=21, unconstrained_endpoints=30)
+    worst = worst_checks(reports)
+
+    slacks = worst_slacks({corner: corner_slacks(read(CASES / f"timing_renamed_{corner}.rpt"), corner)
+                           for corner in ("slow", "fast")})
+    printed = figures(slacks, 0, worst)
+    assert "setup_slack_ns" not in printed and "hold_slack_ns" not in printed
+    assert printed["unclocked_registers"] != "0"
+
+
+def test_slack_given_when_constraints_whole():
+    checks = {name: (0, "slow") for name in CHECKS}
+    slacks = {"setup_slack_ns": (2.1738, "slow"), "hold_slack_ns": (0.055, "fast")}
+    printed = figures(slacks, 0, dict(checks, max_slew_violations=(3, "slow")))
+    assert printed["setup_slack_ns"] == "2.1738" and printed["max_slew_violations"] == "3"
+
+
+@pytest.mark.parametrize("name", SECTIONS)
+def test_missing_section_fails(name):
+    text = without_section(read(CASES / "checks_slow.rpt"), name)
+    with pytest.raises(ReportError, match=f"no section {name}"):
+        corner_checks(text, "slow")
+
+
+def test_truncated_checks_fail():
+    text = read(CASES / "checks_slow.rpt")
+    with pytest.raises(ReportError, match="end line"):
+        corner_checks(text.replace("end\n", ""), "slow")
+    with pytest.raises(ReportError, match="corner fast"):
+        corner_checks(text, "fast")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("section antenna 0", "section antenna O", "count of nets"),
+    ("section antenna 0", "section antenna 2", "returns 2 nets"),
+    ("Found 0 pin violations.", "Found O pin violations.", "unparsed"),
+    ("[INFO ANT-0001] Found 0 pin violations.\n", "", "no net and pin"),
+    ("section max_slew 1.496904969215393", "section max_slew 1.49690496921S393", "not a number"),
+    ("section max_fanout 0.0 8.0", "section max_fanout 0.0", "worst slack and its limit"),
+    ("section max_fanout 0.0 8.0", "section max_fanout 1e+30 1e+30", "no pin was checked"),
+    ("section max_capacitance 0.20286498963832855", "section max_capacitance -0.01", "0 violators"),
+    ("section check_setup\n", "section check_setup\nWarning: There are 2O unclocked register/latch pins.\n",
+     "unparsed"),
+    ("section check_setup\n", "section check_setup\nWarning: There are 2 unclocked register/latch pins.\n  a/CLK\n",
+     "lists 1"),
+    ("section check_setup\n", "section check_setup\nWarning: There is 1 stray pin.\n  a/CLK\n", "unknown"),
+    ("section constraints\n", "section constraints\nError: port not found\n", "unparsed"),
+    ("section check_setup\n", "section check_setup 0\n", "takes no count"),
+    ("section antenna", "section antennas", "unknown section"),
+    ("corner slow\n", "corner slow\nstray line\n", "unparsed"),
+])
+def test_garbled_checks_fail(old, new, message):
+    text = read(CASES / "checks_slow.rpt")
+    assert old in text
+    with pytest.raises(ReportError, match=message):
+        corner_checks(text.replace(old, new), "slow")
+
+
+def test_garbled_violator_listing_fails():
+    text = read(CASES / "checks_violations.rpt")
+    with pytest.raises(ReportError, match="unparsed"):
+        corner_checks(text.replace("-0.62 (VIOLATED)", "-0.62 (VIOLATE"), "slow")
+    with pytest.raises(ReportError, match="no heading"):
+        corner_checks(text.replace("Pin                                   Limit Fanout  Slack\n", ""), "slow")
+    with pytest.raises(ReportError, match="given twice"):
+        corner_checks(text.replace("section antenna 1", "section max_fanout -1.0 1.0\nsection antenna 1"), "slow")
+
+
+def test_checks_need_both_corners():
+    with pytest.raises(ReportError, match="fast"):
+        worst_checks({"slow": clean_checks()})

@@ -182,60 +182,18 @@ C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=DN}
 C {lab_pin.sym} 1620 1070 0 1 {name=l119 lab=SD}
 C {lab_pin.sym} 1620 1040 0 1 {name=l120 lab=VSS}
 T {small, drop under 25 mv at the window edge} 1660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l121 lab=VDUM}
 C {lab_pin.sym} 1980 1040 0 0 {name=l122 lab=UP}
 C {lab_pin.sym} 2020 1010 0 1 {name=l123 lab=SU}
 C {lab_pin.sym} 2020 1040 0 1 {name=l124 lab=VDD}
-T {dummy path, 10 percent narrower than M21, parks SU a little high to centre the aligned-cycle charge at ff from -40 to 125 c} 2060 980 0 0 0.2 0.2 {}
+T {same as M21, so su keeps its voltage when the current moves between vint and vdum} 2060 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l125 lab=VDUM}
 C {lab_pin.sym} -20 1300 0 0 {name=l126 lab=DNB}
 C {lab_pin.sym} 20 1330 0 1 {name=l127 lab=SD}
 C {lab_pin.sym} 20 1300 0 1 {name=l128 lab=VSS}
 T {same as M23} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M30 l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l129 lab=TAIL}
-C {lab_pin.sym} 380 1300 0 0 {name=l130 lab=IREF}
-C {lab_pin.sym} 420 1330 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 420 1300 0 1 {name=l132 lab=VSS}
-T {tail 15 ua, holds the follower offset near 4 mv at ff and 125 c} 460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l133 lab=PAIRA}
-C {lab_pin.sym} 780 1300 0 0 {name=l134 lab=VINT}
-C {lab_pin.sym} 820 1330 0 1 {name=l135 lab=TAIL}
-C {lab_pin.sym} 820 1300 0 1 {name=l136 lab=VSS}
-T {wide for low input threshold} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l137 lab=PAIRB}
-C {lab_pin.sym} 1180 1300 0 0 {name=l138 lab=VDUM}
-C {lab_pin.sym} 1220 1330 0 1 {name=l139 lab=TAIL}
-C {lab_pin.sym} 1220 1300 0 1 {name=l140 lab=VSS}
-T {same as M31} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=M33 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1330 0 1 {name=l141 lab=OA}
-C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=OA}
-C {lab_pin.sym} 1620 1270 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 1620 1300 0 1 {name=l144 lab=VDD}
-T {wide, so oa stays high enough for the cascodes at ss and 125 c} 1660 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=M34 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1330 0 1 {name=l145 lab=VDUM}
-C {lab_pin.sym} 1980 1300 0 0 {name=l146 lab=OA}
-C {lab_pin.sym} 2020 1270 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 2020 1300 0 1 {name=l148 lab=VDD}
-T {same as M33} 2060 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=M35 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1270 0 1 {name=l194 lab=OA}
-C {lab_pin.sym} 2380 1300 0 0 {name=l195 lab=OA}
-C {lab_pin.sym} 2420 1330 0 1 {name=l196 lab=PAIRA}
-C {lab_pin.sym} 2420 1300 0 1 {name=l197 lab=VSS}
-T {cascodes give the pair equal drain voltages, because nmos dibl turned the 0.15 v step between oa and vdum into 6 mv of offset} 2460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=M36 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1270 0 1 {name=l198 lab=VDUM}
-C {lab_pin.sym} 2780 1300 0 0 {name=l199 lab=OA}
-C {lab_pin.sym} 2820 1330 0 1 {name=l200 lab=PAIRB}
-C {lab_pin.sym} 2820 1300 0 1 {name=l201 lab=VSS}
-T {same as M35} 2860 1240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 1560 0 0 {name=l149 lab=HOLD}
 C {lab_pin.sym} 40 1560 0 1 {name=l150 lab=HOLDB}
@@ -311,3 +269,155 @@ C {lab_pin.sym} 780 2080 0 0 {name=l191 lab=SHB}
 C {lab_pin.sym} 820 2050 0 1 {name=l192 lab=VTH}
 C {lab_pin.sym} 820 2080 0 1 {name=l193 lab=VDD}
 T {same as M41} 860 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M30 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l195 lab=FTAIL}
+C {lab_pin.sym} -20 2400 0 0 {name=l196 lab=IREF}
+C {lab_pin.sym} 20 2430 0 1 {name=l197 lab=VSS}
+C {lab_pin.sym} 20 2400 0 1 {name=l198 lab=VSS}
+T {follower tail, 2.5 ua} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M31 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l199 lab=FXD}
+C {lab_pin.sym} 380 2400 0 0 {name=l200 lab=VDUM}
+C {lab_pin.sym} 420 2430 0 1 {name=l201 lab=FTAIL}
+C {lab_pin.sym} 420 2400 0 1 {name=l202 lab=VSS}
+T {weak inversion, so the tail keeps its headroom at 0.30 vdd, ss and -40 c} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M32 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l203 lab=FX}
+C {lab_pin.sym} 780 2400 0 0 {name=l204 lab=VINT}
+C {lab_pin.sym} 820 2430 0 1 {name=l205 lab=FTAIL}
+C {lab_pin.sym} 820 2400 0 1 {name=l206 lab=VSS}
+T {same as M31} 860 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=M33 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2430 0 1 {name=l207 lab=FXD}
+C {lab_pin.sym} 1180 2400 0 0 {name=l208 lab=FXD}
+C {lab_pin.sym} 1220 2370 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 1220 2400 0 1 {name=l210 lab=VDD}
+T {low density, so fx stays high enough for the pair at 0.70 vdd, ss and 125 c} 1260 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=M34 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2430 0 1 {name=l211 lab=FX}
+C {lab_pin.sym} 1580 2400 0 0 {name=l212 lab=FXD}
+C {lab_pin.sym} 1620 2370 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 1620 2400 0 1 {name=l214 lab=VDD}
+T {same as M33} 1660 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M35 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2430 0 1 {name=l215 lab=VDUM}
+C {lab_pin.sym} 1980 2400 0 0 {name=l216 lab=FX}
+C {lab_pin.sym} 2020 2370 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 2020 2400 0 1 {name=l218 lab=VDD}
+T {four times M33 at four times its current, so fx rests at fxd and the pair sees equal drains} 2060 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=M36 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 1 {name=l219 lab=VDUM}
+C {lab_pin.sym} 2380 2400 0 0 {name=l220 lab=IREF}
+C {lab_pin.sym} 2420 2430 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 2420 2400 0 1 {name=l222 lab=VSS}
+T {output sink, 5 ua} 2460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2400 0 0 {name=C1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2800 2370 0 0 {name=l223 lab=FX}
+C {lab_pin.sym} 2800 2430 0 0 {name=l224 lab=FCZ}
+T {miller capacitor, 0.15 pf} 2860 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 2400 0 0 {name=R4 w=0.5u l=20u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 3200 2370 0 0 {name=l225 lab=FCZ}
+C {lab_pin.sym} 3200 2430 0 0 {name=l226 lab=VDUM}
+T {zero resistor} 3260 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2660 0 0 {name=M46 l=4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2690 0 1 {name=l227 lab=SUR}
+C {lab_pin.sym} -20 2660 0 0 {name=l228 lab=PUG}
+C {lab_pin.sym} 20 2630 0 1 {name=l229 lab=VDD}
+C {lab_pin.sym} 20 2660 0 1 {name=l230 lab=VDD}
+T {replica of M18} 60 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2660 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2690 0 1 {name=l231 lab=REP}
+C {lab_pin.sym} 380 2660 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 420 2630 0 1 {name=l233 lab=SUR}
+C {lab_pin.sym} 420 2660 0 1 {name=l234 lab=VDD}
+T {replica of M21, always on} 460 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2660 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2630 0 1 {name=l235 lab=REP}
+C {lab_pin.sym} 780 2660 0 0 {name=l236 lab=VDD}
+C {lab_pin.sym} 820 2690 0 1 {name=l237 lab=SDR}
+C {lab_pin.sym} 820 2660 0 1 {name=l238 lab=VSS}
+T {replica of M23, always on} 860 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2660 0 0 {name=M49 l=8u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2630 0 1 {name=l239 lab=SDR}
+C {lab_pin.sym} 1180 2660 0 0 {name=l240 lab=NDG}
+C {lab_pin.sym} 1220 2690 0 1 {name=l241 lab=S49}
+C {lab_pin.sym} 1220 2660 0 1 {name=l242 lab=VSS}
+T {replica of M15} 1260 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2660 0 0 {name=R5 w=1.5u l=191u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1600 2630 0 0 {name=l243 lab=S49}
+C {lab_pin.sym} 1600 2690 0 0 {name=l244 lab=VSS}
+T {same as R2} 1660 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2660 0 0 {name=C2 w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2000 2630 0 0 {name=l245 lab=REP}
+C {lab_pin.sym} 2000 2690 0 0 {name=l246 lab=VSS}
+T {0.9 pf, dominant pole of the matching loop} 2060 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 2660 0 0 {name=R6 w=0.5u l=368u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
+C {lab_pin.sym} 2400 2630 0 0 {name=l247 lab=REP}
+C {lab_pin.sym} 2400 2690 0 0 {name=l248 lab=VDUM}
+T {1 mohm, a dc path without which the operating point does not converge} 2460 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2660 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2630 0 1 {name=l249 lab=REP}
+C {lab_pin.sym} 2780 2660 0 0 {name=l250 lab=HOLD}
+C {lab_pin.sym} 2820 2690 0 1 {name=l251 lab=VDUM}
+C {lab_pin.sym} 2820 2660 0 1 {name=l252 lab=VSS}
+T {parks the replica at vint during hold} 2860 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2660 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2690 0 1 {name=l253 lab=REP}
+C {lab_pin.sym} 3180 2660 0 0 {name=l254 lab=HOLDB}
+C {lab_pin.sym} 3220 2630 0 1 {name=l255 lab=VDUM}
+C {lab_pin.sym} 3220 2660 0 1 {name=l256 lab=VDD}
+T {same as M50} 3260 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2920 0 0 {name=M52 l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 1 {name=l257 lab=ATAIL}
+C {lab_pin.sym} -20 2920 0 0 {name=l258 lab=IREF}
+C {lab_pin.sym} 20 2950 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 20 2920 0 1 {name=l260 lab=VSS}
+T {matching amplifier tail, 1 ua} 60 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2920 0 0 {name=M53 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2890 0 1 {name=l261 lab=AA}
+C {lab_pin.sym} 380 2920 0 0 {name=l262 lab=REP}
+C {lab_pin.sym} 420 2950 0 1 {name=l263 lab=ATAIL}
+C {lab_pin.sym} 420 2920 0 1 {name=l264 lab=VSS}
+T {same as M31} 460 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2920 0 0 {name=M54 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2890 0 1 {name=l265 lab=AB}
+C {lab_pin.sym} 780 2920 0 0 {name=l266 lab=VINT}
+C {lab_pin.sym} 820 2950 0 1 {name=l267 lab=ATAIL}
+C {lab_pin.sym} 820 2920 0 1 {name=l268 lab=VSS}
+T {same as M31} 860 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=M55 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2950 0 1 {name=l269 lab=AA}
+C {lab_pin.sym} 1180 2920 0 0 {name=l270 lab=AA}
+C {lab_pin.sym} 1220 2890 0 1 {name=l271 lab=VDD}
+C {lab_pin.sym} 1220 2920 0 1 {name=l272 lab=VDD}
+T {long, so the copies into pug keep the offset small} 1260 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2920 0 0 {name=M56 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2950 0 1 {name=l273 lab=AB}
+C {lab_pin.sym} 1580 2920 0 0 {name=l274 lab=AB}
+C {lab_pin.sym} 1620 2890 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 1620 2920 0 1 {name=l276 lab=VDD}
+T {same as M55} 1660 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2920 0 0 {name=M57 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2950 0 1 {name=l277 lab=PUG}
+C {lab_pin.sym} 1980 2920 0 0 {name=l278 lab=AA}
+C {lab_pin.sym} 2020 2890 0 1 {name=l279 lab=VDD}
+C {lab_pin.sym} 2020 2920 0 1 {name=l280 lab=VDD}
+T {same as M55} 2060 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2920 0 0 {name=M58 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2950 0 1 {name=l281 lab=AN}
+C {lab_pin.sym} 2380 2920 0 0 {name=l282 lab=AB}
+C {lab_pin.sym} 2420 2890 0 1 {name=l283 lab=VDD}
+C {lab_pin.sym} 2420 2920 0 1 {name=l284 lab=VDD}
+T {same as M55} 2460 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2920 0 0 {name=M59 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2890 0 1 {name=l285 lab=AN}
+C {lab_pin.sym} 2780 2920 0 0 {name=l286 lab=AN}
+C {lab_pin.sym} 2820 2950 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 2820 2920 0 1 {name=l288 lab=VSS}
+T {long for the same reason} 2860 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2920 0 0 {name=M60 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 2890 0 1 {name=l289 lab=PUG}
+C {lab_pin.sym} 3180 2920 0 0 {name=l290 lab=AN}
+C {lab_pin.sym} 3220 2950 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 3220 2920 0 1 {name=l292 lab=VSS}
+T {same as M59} 3260 2860 0 0 0.2 0.2 {}

@@ -48,7 +48,7 @@ Every binding row is met. `signoff run signoff/rajtik.toml` ends with SIGNOFF OP
 
 ## Design
 
-The integral pump charges C1 (12 pF) and sets the band's operating point. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 1.95 pF of ripple filtering. In vctl, two identical forcing loops hold vint and vprop on matched rppd networks, and copies of both currents feed the oscillator's bias diodes, so Kvp equals Kvi over process, temperature and vint. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
+The integral pump charges C1 (12 pF) and sets the band's operating point. Its dummy node follows vint through a two-stage follower, and a replica of its two branches, held at vint by a second amplifier that sets the up source, matches the up and down currents across the window. The proportional pump drives a 7 kΩ Thevenin resistance at vmid with 1.95 pF of ripple filtering. In vctl, two identical forcing loops hold vint and vprop on matched rppd networks, and copies of both currents feed the oscillator's bias diodes, so Kvp equals Kvi over process, temperature and vint. Both pumps scale as 15 + TRIM units. Each ring stage is starved by a base of six units plus band segments of one, two and four units on both rails. The tuning follows a current that is a ladder voltage over an rppd, so it scales with VDD and the resistor corner rather than with a threshold voltage.
 
 The logic (`rtl/`, described in `doc/calibration.rst` and `rtl/README.rst`) brings the loop from reset to lock: it settles the bias, presets vint to vmid, searches the band on TAP counts, trims both pumps from the forced proportional step, and then watches the lock, cycle slips and the integral window, while the frequency monitor compares TAP over 256 REF cycles with 32·N. Every block also has a real-number SystemVerilog model (`model/`), fitted at each corner from short transistor benches at -40, 27 and 125 °C, which the model bench runs with the logic in the loop.
 
