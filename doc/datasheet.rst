@@ -1,7 +1,7 @@
 Rajtik datasheet
 ================
 
-Rajtik is a charge-pump PLL that makes the forwarded clock of a die-to-die link on IHP SG13G2. It multiplies a 50 MHz reference by N = 8, 10 or 12 to 400, 500 or 600 MHz at 1.2 V ±5% from -40 to 125 °C and drives the lane driver's differential input. The oscillator is a four-stage differential ring with a cross-coupled NMOS pair in each stage and eight overlapping bands. Its loop has two paths: an integral pump charges a 12 pF MIM capacitor, and a proportional pump drives an rppd-damped node, and both pumps scale together with a 4-bit trim. Calibration logic in the reference domain searches the band, trims the loop gain, detects lock, watches the integral node against a window and runs the frequency monitor.
+Rajtik is a charge-pump PLL that makes the forwarded clock of a die-to-die link on IHP SG13G2. It multiplies a 50 MHz reference by N = 8, 10 or 12 to 400, 500 or 600 MHz at 1.2 V ±5% from -40 to 125 °C and drives the lane driver's differential input. The oscillator is a four-stage differential ring with a cross-coupled NMOS pair in each stage and eight overlapping bands. Its loop has two paths: an integral pump charges a 12 pF MIM capacitor, and a proportional pump drives an rppd-damped node, and both pumps scale together with a 4-bit trim. A replica loop matches the integral pump's up and down currents at vint across the window. Calibration logic in the reference domain searches the band, trims the loop gain, detects lock, watches the integral node against a window and runs the frequency monitor.
 
 Every analog block is a transistor schematic of kit devices, and the ring core is drawn. The loop is closed on those transistors in ngspice at every corner, and a real-number model of every block, fitted at each corner, carries the cold start, the temperature ramps and the noise budget.
 
@@ -254,7 +254,7 @@ The monitor starts with the first LOCK after a start and runs until the next sta
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the clean-clone ``.ci/run`` of commit 102bab9 on 8 cores, except the rows marked ``make loop-modes``. The Source column says what was simulated. *Extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, and nothing behavioural. *Schematic* is a block bench without the ring. *Model* is the real-number model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists, extracted ring included. *Estimate* is the noise budget, which takes the ring's impulse sensitivity from charge kicks in one transistor transient and the device noise from ``.noise`` at the cycle's bias points, and carries every source through the model's loop. *Logic* is the RTL alone or on the committed model parameters, and *flow* the routed logic. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise. The logic and flow benches and the comparator offsets run once, without a process corner, and their figures stand in the typ column.
+Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the clean-clone ``.ci/run`` of commit e03eee0 on 8 cores, except the rows marked ``make loop-modes``. The Source column says what was simulated. *Extracted* is the drawn ring's capacitance-only extraction with the other blocks as xschem schematics with their estimated wire loads, and nothing behavioural. *Schematic* is a block bench without the ring. *Model* is the real-number model with the logic in the loop, fitted at that corner from short transistor runs of the same netlists, extracted ring included. *Estimate* is the noise budget, which takes the ring's impulse sensitivity from charge kicks in one transistor transient and the device noise from ``.noise`` at the cycle's bias points, and carries every source through the model's loop. *Logic* is the RTL alone or on the committed model parameters, and *flow* the routed logic. Figures at a corner are the worse of -40 and 125 °C unless the row says otherwise. The logic and flow benches and the comparator offsets run once, without a process corner, and their figures stand in the typ column.
 
 .. list-table::
    :header-rows: 1
@@ -379,25 +379,39 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      -
      - schematic
      - cmpoff
+   * - net charge of an aligned cycle over 3 µA, vint at 0.30, 0.34, 0.50, 0.66 and 0.70 of VDD (ps)
+     - within ±25
+     - -3.3 to 7.0
+     - -0.4 to 6.9
+     - -5.9 to 12.2
+     - schematic
+     - pfd
+   * - integral pump's up and down mismatch, 0.30 to 0.70 of VDD (%)
+     - ≤ 5
+     - 0.37
+     - 0.63
+     - 0.39
+     - schematic
+     - cpi
    * - largest phase error, last ten REF cycles, N = 12 (ps)
      - ≤ 100
-     - 19.6
-     - 4.0
-     - 35.0
+     - 24.1
+     - 5.1
+     - 34.6
      - extracted
      - loop
    * - mean frequency error, last ten REF cycles, N = 12 (ppm)
      - within ±100
-     - 32.5
-     - 3.5
-     - 27.6
+     - 38.1
+     - 15.0
+     - 52.8
      - extracted
      - loop
    * - reference spur at 600 MHz (dBc)
      - ≤ -32
-     - -48.0
-     - -58.1
-     - -46.1
+     - -49.1
+     - -57.4
+     - -45.7
      - extracted
      - loop
    * - power at 600 MHz, buffer included (mW)
@@ -423,28 +437,28 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - ``make loop-modes``
    * - model against transistors, 1 ns phase step (% of the step)
      - ≤ 20
-     - 10.8
-     - 9.5
-     - 14.3
+     - 10.6
+     - 8.7
+     - 12.2
      - model, extracted
      - loop
    * - bandwidth after trim, every mode and temperature, and at the far end of each ramp (MHz)
      - 1.75 to 3.25
-     - 2.22 to 2.52
-     - 2.31 to 2.64
-     - 2.21 to 2.43
+     - 2.24 to 2.53
+     - 2.32 to 2.76
+     - 2.22 to 2.45
      - model
      - model
    * - peaking after trim, every mode and temperature, and at the far end of each ramp (dB)
      - ≤ 1.5
-     - 0.85 to 1.00
-     - 0.68 to 0.84
-     - 1.03 to 1.24
+     - 0.89 to 1.05
+     - 0.71 to 0.89
+     - 1.07 to 1.25
      - model
      - model
    * - vint's least distance from a window edge in the ramps (%)
      - ≥ 10
-     - 31.0
+     - 30.3
      - 24.8
      - 36.9
      - model
@@ -507,10 +521,10 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      - logic
    * - 1% frequency error to MON_FLAG, worst case (REF cycles)
      - ≤ 512
-     - 416
+     - 458
      -
      -
-     - logic on the model
+     - logic
      - logic
    * - monitor flags on a locked loop, ramps included
      - 0
@@ -519,9 +533,16 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      -
      - logic on the model
      - logic
+   * - rises of LOCK while a 1% error is held for ten monitor windows, mixed reads of COUNT and MON_COUNT
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - logic
+     - logic
    * - worst setup, hold slack of the routed logic, slow and fast (ns)
      - ≥ 0, ≥ 0
-     - 2.125, 0.059
+     - 2.126, 0.057
      -
      -
      - flow
@@ -533,10 +554,17 @@ Every figure below comes from one ``signoff run signoff/rajtik.toml`` in the cle
      -
      - flow
      - flow
+   * - constraint warnings, check_setup counts, slew, capacitance, fanout and antenna violations of the routed logic
+     - 0 each
+     - 0 each
+     -
+     -
+     - flow
+     - flow
 
-The band plan centres the extracted ring: at N = 12 the loop bench chose band 5 with vint preset to 0.591 V at typ, band 7 at 0.547 V at slow and band 3 at 0.661 V at fast, all within 0.03 of VDD of vmid. The model's trims chose codes 1 to 11 and never reached an end code. The spur is the largest sideband at any multiple of REF/8 within ±50 MHz of the carrier, read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run. At fast the loop is still settling in that window, so that figure reads a few dB high. The model rows take every mode (N = 8, 10, 12) and temperature after trim, and the ramps start from each end after a search at that end with the target at the search's decision boundary. Bandwidth and peaking are also read at the far end of each ramp, with the trim made at its start. The two ``make loop-modes`` runs used the deck, the extracted ring and the models of commit 102bab9, outside CI (band 1 at N = 8 and band 3 at N = 10).
+The band plan centres the extracted ring: at N = 12 the loop bench chose band 5 with vint preset to 0.591 V at typ, band 7 at 0.547 V at slow and band 3 at 0.661 V at fast, all within 0.03 of VDD of vmid. The model's trims chose codes 1 to 10 and never reached an end code. The spur is the largest sideband at any multiple of REF/8 within ±50 MHz of the carrier, read with the comparators clocked at REF/8 from the last three REF/8 periods of a 0.96 µs run. At fast the loop is still settling in that window, so that figure reads a few dB high. The model rows take every mode (N = 8, 10, 12) and temperature after trim, and the ramps start from each end after a search at that end with the target at the search's decision boundary. Bandwidth and peaking are also read at the far end of each ramp, with the trim made at its start. The two ``make loop-modes`` runs used the deck, the extracted ring and the models of commit 102bab9, with the earlier integral pump, outside CI (band 1 at N = 8 and band 3 at N = 10). The pfd bench takes the mid-window charge from the second aligned cycle and the four other points from the first.
 
-The monitor's detection time is the worst of 192 cases: a persistent 1% error of both signs in each mode, from a feedback counter that takes one count more or fewer in N/200 of its cycles, with the onset at 32 phases of the 256-cycle window. The false-flag count covers a locked loop in each mode and the -40 to 125 °C ramp and back at each corner's fitted parameters (N = 12 at typ, 10 at slow, 8 at fast). The flow times the routed logic at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries with a 5% derate, with REF at 20 ns and TAP and FB at 4.6 ns, which is an eighth of the oscillator's highest frequency at the fast corner (1384 MHz) plus 20%.
+The monitor's detection time is the worst over every one of the 256 onset phases of the window, both signs and each mode, for two kinds of error: a persistent 1% error from a feedback counter that takes one count more or fewer in N/200 of its cycles (worst 441 cycles at N = 8), and an ideal 1% step of TAP on ideal clocks at ten TAP sub-phases (worst 458 at N = 8, -1%). The relock and register rows run on ideal clocks, with the error held for ten windows after the first flag and the counts read across their updates. The false-flag count covers a locked loop in each mode and the -40 to 125 °C ramp and back at each corner's fitted parameters (N = 12 at typ, 10 at slow, 8 at fast). The flow times the routed logic at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries with a 5% derate, with REF at 20 ns and TAP and FB at 4.6 ns, which is an eighth of the oscillator's highest frequency at the fast corner (1384 MHz) plus 20%.
 
 The noise budget runs at each corner's own temperature with the ring at 600 MHz and N = 12. Its random jitter and figure of merit are estimates from simulated sensitivities and device noise, never from a noiseless transient. The converter vctl gives 76 to 79% of the jitter variance, the ring's own devices 15 to 17%, Rp 5 to 6% and the pumps, the bias and the dividers together less than 3%. The converter's term comes from ``.noise`` of the ring's sensitivities to vcn and vcp applied to both nodes at once (177 and -2771 MHz/V at slow), so the correlation of the two counts. The ring alone, with its own noise and power, has a figure of merit of -153 dB, and the figure in the table counts the converter's noise and 4.6 mW with it.
 
@@ -545,12 +573,12 @@ Out of reach
 
 Every binding row of the specification is met at every corner. The converter misses its own noise budget from the plan (at most 47, 21 and 17 Hz/√Hz at the oscillator at 100 kHz, 1 MHz and 10 MHz) with 84 to 93, 30 to 34 and 16 to 23 Hz/√Hz, so only the 10 MHz point at fast is within it. The three diodes that keep the ring's length give about two thirds of its noise, and a version with every output current doubled still missed at 8 mW, against the converter's 5 mW (note vctl-noise-density). Random jitter holds with that noise, at 9.0 to 11.5 ps against 15 ps. The stretch row for the oscillator's figure of merit reads -139.3 to -140.2 dB against -140 dB, missed by up to 0.7 dB at typ and fast, because the converter's power counts in it.
 
-One run time stays over its budget, the logic bench's CPU time (section Sign-off run). That row stands in the pending list of the sign-off configuration, as do the converter's three noise rows, two misses of the crossing run outside CI (the ring's start from the common-mode state with vint at VDD at sf and 125 °C, and the converter's Kvp/Kvi at 0.949 at fs and 125 °C, note crossing-start-sf-hot), the integral pump across the window (the plan's change P-2, not built yet) and the five open findings of the design review of the monitor and the logic flow (Design review, sections Monitor, logic flow and noise budget, and Changes to the plan after the landings). Of those findings, M-1 lets LOCK rise again while a 1% error lasts, and F-1 lets the flow bench accept slack from a design whose clock port is missing.
+The run times stay over their budgets (section Sign-off run). Those rows stand in the pending list of the sign-off configuration, as do the converter's three noise rows and two misses of the crossing run outside CI (the ring's start from the common-mode state with vint at VDD at sf and 125 °C, and the converter's Kvp/Kvi at 0.949 at fs and 125 °C, note crossing-start-sf-hot). The crossing run has not been repeated on the present integral pump.
 
 Sign-off run
 ------------
 
-The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as cores are free when CI starts. After the benches were shortened (note ci-time) it was run alone on the machine, and with the machine held busy beside it by a second job on four cores: four transistor loop benches at a time at the loop's spread settings, each one ngspice process. The first run beside that job (commit 5b86a13) still started eight benches, so each got about half a core, and the model bench ran past its 30-minute time-out at every corner. Since then CI takes only the free cores. Every other run below ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0. The runs of commits c070e0c and e74e873 gave the same 561 figures on the earlier converter, and the run of commit 102bab9, the one in section Results, gave 627 on the present one. A command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
+The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core machine, where ``signoff`` runs every bench on one core of its own, as many at once as cores are free when CI starts. After the benches were shortened (note ci-time) it was run alone on the machine, and with the machine held busy beside it by a second job on four cores: four transistor loop benches at a time at the loop's spread settings, each one ngspice process. The first run beside that job (commit 5b86a13) still started eight benches, so each got about half a core, and the model bench ran past its 30-minute time-out at every corner. Since then CI takes only the free cores. Every other run below ended with SIGNOFF OPEN for ``signoff/rajtik.toml``, every open item in ``signoff/pending``, and SIGNOFF PASS for ``signoff/ring.toml``, and ``.ci/run`` exited 0. The runs of commits c070e0c and e74e873 gave the same 561 figures on the earlier converter, the runs of commits 102bab9, f317188 and 2708ab6 gave 627 on the present converter, and the run of commit e03eee0, the one in section Results, gave 662 with the present integral pump and the new logic and flow rows. A command bench's time is the one that it prints, its wall time on its own core, except the logic bench's, which is its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -574,6 +602,15 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 10
      - 120
      -
+   * - e03eee0, alone
+     - 7
+     - 30.8
+     - 192
+     - 21.0, 18.6, 19.5
+     - 17.6, 16.5, 16.9
+     - 8.1
+     - 195
+     - 176
    * - f317188, alone
      - 8
      - 24.1
@@ -629,7 +666,7 @@ The sign-off is ``.ci/run`` in a fresh clone with an empty HOME on an 8-core mac
      - 130
      - 139
 
-The model bench spends about 4.4 minutes a corner on its fit, 3.3 on its 39 Icarus runs and 4.0 on the noise decks (nearly all of it in the free and kicked ring transients), and the loop bench about 9.5 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle (run of 102bab9). The logic bench's four Icarus runs of the model are 97% of its time. The same deck ran at different speeds at different times on this machine: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later. The logic bench misses its budget in every run, and stays in ``signoff/pending``. In the runs of commits e74e873 and 102bab9 every other bench and the whole run met their budgets. The run of commit f317188, which changed documents only and gave the same 627 figures, found every bench about 15% slower than the run of 102bab9 an hour before and took 154 CPU-minutes, 4 over the budget, so the CPU time stands in ``signoff/pending`` again. The run of commit c070e0c, with the same benches and the same figures as e74e873, missed the model bench's at fast by 0.1 minutes and the CPU time by 23 minutes. In the run of 102bab9 each of the four planted faults was caught: the cpi fault by ``cpi_up`` (3.49 to 3.84 µA against 2.55 to 3.45 µA), the logic fault by ``logic_bench`` (3 failures), the lpf fault by ``lpf_ripple_pole`` (0.95 to 1.45 MHz against 7.4 to 14.8 MHz) and the ring's layout fault by LVS.
+In the run of commit e03eee0 the model bench spent 7.1 to 7.7 minutes a corner on its fit and 4.3 to 4.7 on its Icarus runs, and the loop bench 13.2 to 15.3 minutes on its closed-loop run of 0.96 µs at 50 steps a cycle, against 4.4, 3.3 and about 9.5 in the run of 102bab9. The pfd deck of the fit gained four points of the window and a charge tolerance of 1e-16 C, about a minute a corner. The closed-loop run simulates the same time with the new pump's two amplifiers and replica, and why it took half as long again was not analysed. The logic bench took 195 s of CPU time in that run and 152 s when run by hand beside the model bench an hour before, with the same figures, and its two new cases on ideal clocks take 4 to 6 s. This machine runs the same decks at different speeds at different times: the loop bench's phase run took 55 to 68 s with four benches at once and nothing else running, and 35 to 47 s with four benches beside the four-core job an hour later, and the runs of commits f317188 and 2708ab6, which changed documents only and gave the same 627 figures as 102bab9, took 154 and 171 CPU-minutes against 133. The whole run of e03eee0 took 30.8 minutes and 192 CPU-minutes against 45 and 150, and the loop bench at typ and the model bench at every corner went over half their time-outs (20 and 15 minutes). These times stand in ``signoff/pending`` (ci_time and logic_bench_time). In the runs of commits e74e873 and 102bab9 every bench but the logic bench and the whole run met their budgets. In the run of e03eee0 each of the four planted faults was caught: the cpi fault by ``cpi_up`` (3.49 to 3.82 µA against 2.55 to 3.45 µA), the logic fault by ``logic_bench`` (4 failures, one more than before, from the check of FAILED's outputs), the lpf fault by ``lpf_ripple_pole`` (0.95 to 1.45 MHz against 7.4 to 14.8 MHz) and the ring's layout fault by LVS.
 
 Power and area
 --------------
@@ -679,7 +716,7 @@ Power and area
      - 0.010
      - cmp
 
-Every figure is from the transistor benches of the CI run named under Results, on the extracted ring where the bench holds it. The specification's limit is 14 mW at typ, buffer included, and it sets power at typ only. The converter's own budget of 5 mW is also set at typ, and its fast figure is for information. The ring core is drawn in 115.4 by 27.0 µm (3115 µm², ``ring.area_um2`` of ``signoff run signoff/ring.toml`` in the same CI run) and carries 756 fF of extracted wiring. The routed logic holds 5645 cells without fillers in 75 263 µm² of cells, 47% of its core (flow bench of the same run). The other analog blocks are not drawn, so the macro has no total area yet.
+Every figure is from the transistor benches of the CI run named under Results, on the extracted ring where the bench holds it. The specification's limit is 14 mW at typ, buffer included, and it sets power at typ only. The converter's own budget of 5 mW is also set at typ, and its fast figure is for information. The ring core is drawn in 115.4 by 27.0 µm (3115 µm², ``ring.area_um2`` of ``signoff run signoff/ring.toml`` in the same CI run) and carries 756 fF of extracted wiring. The routed logic holds 5878 cells without fillers in 77 896 µm² of cells, 46% of its core (flow bench of the same run). The other analog blocks are not drawn, so the macro has no total area yet.
 
 Plots
 -----

@@ -289,7 +289,7 @@ Each change below comes from a figure measured on the landed design, by the proj
      - The pfd bench holds vint at mid-window only. With vint at 0.70 of VDD the net charge of an aligned cycle reads -112 ps at ss and 125 °C and -190 ps at ss and -40 °C, because the cpi follower stops following, and +58 ps at 0.30 of VDD, against the ±25 ps row.
      - high
      - The follower is a two-stage amplifier with a weak-inversion NMOS pair, which keeps its headroom from 0.30 to 0.70 of VDD, and a replica of the up and down branches, held at vint by a second amplifier that trims the up source, matches the two currents at vint across the window. The dummy switch has the size of the output switch (note cpi-follower-window). The model adds the fitted aligned charge against vint during the both-on time.
-     - Rows ``pfd_offset``, ``pfd_offset_030``, ``pfd_offset_034``, ``pfd_offset_066`` and ``pfd_offset_070`` at both temperature ends of every corner, row ``cpi_mismatch``, and the model fit's aligned charge at the same five points, which the model bench's ramps carry.
+     - Rows ``pfd_offset``, ``pfd_offset_030``, ``pfd_offset_034``, ``pfd_offset_066`` and ``pfd_offset_070`` at both temperature ends of every corner (-5.9 to 12.2 ps in the CI run of commit e03eee0, from the schematic), row ``cpi_mismatch``, and the model fit's aligned charge at the same five points, which the model bench's ramps carry.
    * - P-3
      - A fresh clone's ``.ci/run`` on an 8-core machine with a few other simulations beside it ended with SIGNOFF FAIL, because the model bench had not ended within its 30-minute time-out at any corner. Alone it took 24 to 25 minutes a corner, with its noise decks beside its fit, and the whole run 81 minutes.
      - high

@@ -23,28 +23,28 @@ Rajtik is the forwarded-clock PLL of a die-to-die link macro on IHP SG13G2 at 1.
 
 ## Results
 
-Worst figure of each row of the specification over the typical, slow and fast corners (and both temperature ends where the row asks for them), from the clean-clone `.ci/run` of commit 102bab9. *Extracted* means the drawn ring's extracted netlist with the other blocks as schematics, *model* the fitted real-number model with the logic in the loop, *estimate* the noise budget from simulated sensitivities and device noise, and *logic* and *flow* the RTL bench and the routed logic.
+Worst figure of each row of the specification over the typical, slow and fast corners (and both temperature ends where the row asks for them), from the clean-clone `.ci/run` of commit e03eee0. *Extracted* means the drawn ring's extracted netlist with the other blocks as schematics, *model* the fitted real-number model with the logic in the loop, *estimate* the noise budget from simulated sensitivities and device noise, and *logic* and *flow* the RTL bench and the routed logic.
 
 | Row of the specification | Limit | Worst figure | Source | Bench |
 |---|---|---|---|---|
 | band 0 at its lowest, band 7 at its highest | ≤ 400 MHz, ≥ 600 MHz | 247.9 MHz (fast, 125 °C), 732.0 MHz (slow, -40 °C) | extracted | osc |
 | overlap of adjacent bands | ≥ 5% | 66.3% (slow, 125 °C) | extracted | osc |
-| bandwidth after trim, every mode and temperature and at the ramps' far ends | 1.75 to 3.25 MHz | 2.21 to 2.64 MHz | model | model |
-| peaking | ≤ 1.5 dB | 1.24 dB (fast) | model | model |
+| bandwidth after trim, every mode and temperature and at the ramps' far ends | 1.75 to 3.25 MHz | 2.22 to 2.76 MHz | model | model |
+| peaking | ≤ 1.5 dB | 1.25 dB (fast) | model | model |
 | random jitter, 10 kHz to 25 MHz at 600 MHz | ≤ 15 ps | 11.5 ps (slow) | estimate | model |
-| reference spur at 600 MHz | ≤ -32 dBc | -46.1 dBc (fast) | extracted | loop |
+| reference spur at 600 MHz | ≤ -32 dBc | -45.7 dBc (fast) | extracted | loop |
 | lock through a -40 to 125 °C ramp, integral window in reserve | ≥ 10%, no unlock, no band change | 24.8% (slow), 0, 0 | model | model |
 | duty cycle with mismatch, no trim | 46 to 54% | 48.5% (fast) | extracted | obuf |
-| monitor: 1% error flagged, false flags | ≤ 512 REF cycles, 0 | 416 cycles, 0 | logic on the model | logic |
+| monitor: 1% error flagged, false flags | ≤ 512 REF cycles, 0 | 458 cycles, 0 | logic | logic |
 | power at 600 MHz, buffer included | ≤ 14 mW at typ | 7.08 mW | extracted | loop |
-| lock at typical, then at every corner: phase, frequency error | ≤ 100 ps, ±100 ppm | 35.0 ps (fast), 32.5 ppm (typ) | extracted | loop |
-| model against transistors, 1 ns phase step | ≤ 20% | 14.3% (fast) | model, extracted | loop |
+| lock at typical, then at every corner: phase, frequency error | ≤ 100 ps, ±100 ppm | 34.6 ps (fast), 52.8 ppm (fast) | extracted | loop |
+| model against transistors, 1 ns phase step | ≤ 20% | 12.2% (fast) | model, extracted | loop |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic | logic |
-| routed logic: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 2.125 ns, 0.059 ns, 0 | flow | flow |
+| routed logic: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 2.126 ns, 0.057 ns, 0 | flow | flow |
 | cold start to lock (stretch) | ≤ 25 µs | 23.7 µs (slow) | model | model |
 | oscillator figure of merit at 1 MHz (stretch) | ≤ -140 dB | -139.3 dB (typ), missed by 0.7 dB | estimate | model |
 
-Every binding row is met. `signoff run signoff/rajtik.toml` ends with SIGNOFF OPEN, because the converter's own noise budget from the plan (rows `vctl_noise_*`), the logic bench's run time and the other open items stand in `signoff/pending` with their reasons, and `signoff run signoff/ring.toml` with SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the modes, ports, registers, the start-up sequence, power, area and the plots.
+Every binding row is met. `signoff run signoff/rajtik.toml` ends with SIGNOFF OPEN, because the converter's own noise budget from the plan (rows `vctl_noise_*`), the run times and the other open items stand in `signoff/pending` with their reasons, and `signoff run signoff/ring.toml` with SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its run, the modes, ports, registers, the start-up sequence, power, area and the plots.
 
 ## Design
 
