@@ -65,3 +65,10 @@
     check(calibration.state === wanted, $sformatf("%s: state %0d not reached in %0d cycles", what, wanted,
                                                   limit));
   endtask
+
+  // a run that hangs never prints its end line
+  initial begin
+    #(4.0e9);
+    $display("FAIL the bench ran past 4 ms of simulated time");
+    $finish;
+  end

@@ -28,7 +28,8 @@ IREF_BENCH = 5e-6
 
 # phase difference of the leading and lagging cycles of the detector run
 PFD_STEP = 1e-9
-# vint fractions at which the pfd deck takes the integral pump's aligned charge
+# vint fractions of the pump currents, and of the pfd deck's aligned charge
+CURRENT_KNOTS = (0.30, 0.40, 0.50, 0.60, 0.70)
 WINDOW_KNOTS = (0.30, 0.34, 0.50, 0.66, 0.70)
 WINDOW_EDGES = tuple(f for f in WINDOW_KNOTS if f != 0.5)
 
@@ -399,7 +400,7 @@ xwlf LINT LPROP 0 wl_lpf
         control += code(6)
         for direction, pins in (("up", up), ("dn", down)):
             control += alters(pins)
-            for k, fraction in enumerate((0.30, 0.40, 0.50, 0.60, 0.70)):
+            for k, fraction in enumerate(CURRENT_KNOTS):
                 control += alters([("vint", fraction * vdd), ("vforce", mid)])
                 control += ["op", f"let cpi_{direction}_k{k}_t{slot} = abs(i(vint))",
                             f"echo \"cpi_{direction}_k{k}_t{slot} = $&cpi_{direction}_k{k}_t{slot}\""]
@@ -743,11 +744,10 @@ def aligned_extra(pfd, slot, currents, gain, dn_delay):
     dn_width = later + pfd["dn_reset"][slot] - dn_rise
     bothon = min(pfd["up_reset"][slot], pfd["dn_reset"][slot])
     measured = pfd["cpi_first"][slot]
-    knots = [0.30, 0.40, 0.50, 0.60, 0.70]
 
     def model_charge(fraction):
-        return gain * (np.interp(fraction, knots, up_current) * up_width
-                       - np.interp(fraction, knots, down_current) * dn_width)
+        return gain * (np.interp(fraction, CURRENT_KNOTS, up_current) * up_width
+                       - np.interp(fraction, CURRENT_KNOTS, down_current) * dn_width)
 
     return [float(((measured[f] - measured[0.5]) - (model_charge(f) - model_charge(0.5))) / bothon)
             for f in WINDOW_KNOTS]

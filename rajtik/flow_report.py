@@ -79,16 +79,21 @@ def corner_slacks(text, corner):
     return found
 
 
-def worst_slacks(reports):
-    """The least of each slack over the corners, with the corner that gave it."""
+def worst_over_corners(reports, names, pick, what):
+    """The worst of each figure over the corners, with the corner that gave it."""
     missing = [corner for corner in CORNERS if corner not in reports]
     if missing:
-        raise ReportError("no timing at " + ", ".join(missing))
+        raise ReportError(f"no {what} at " + ", ".join(missing))
     worst = {}
-    for name in SLACKS:
-        corner = min(CORNERS, key=lambda corner: reports[corner][name])
+    for name in names:
+        corner = pick(CORNERS, key=lambda corner: reports[corner][name])
         worst[name] = (reports[corner][name], corner)
     return worst
+
+
+def worst_slacks(reports):
+    """The least of each slack over the corners."""
+    return worst_over_corners(reports, SLACKS, min, "timing")
 
 
 def corner_checks(text, corner):
@@ -217,15 +222,8 @@ def antenna_violations(arguments, lines, where):
 
 
 def worst_checks(reports):
-    """The largest of each check's count over the corners, with the corner that gave it."""
-    missing = [corner for corner in CORNERS if corner not in reports]
-    if missing:
-        raise ReportError("no checks at " + ", ".join(missing))
-    worst = {}
-    for name in CHECKS:
-        corner = max(CORNERS, key=lambda corner: reports[corner][name])
-        worst[name] = (reports[corner][name], corner)
-    return worst
+    """The largest of each check's count over the corners."""
+    return worst_over_corners(reports, CHECKS, max, "checks")
 
 
 def route_violations(log_text, drc_text):
