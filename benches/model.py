@@ -361,6 +361,11 @@ def main():
     started = time.time()
     missing = []
 
+    # the noise budget's transistor decks need neither the fit nor the model, so they run beside
+    # them: one process at a time took the bench past its time-out on a slower machine
+    noise_job = noise.start(corner.folder / "noise")
+    atexit.register(noise.stop, noise_job)
+
     # fit, then one compile of models, logic and testbench
     if args.params:
         params_dir = pathlib.Path(args.params).resolve()
@@ -404,9 +409,6 @@ def main():
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"model: {error}")
 
-    # the noise budget's transistor decks, after the model so that one process runs at a time
-    noise_job = noise.start(corner.folder / "noise")
-    atexit.register(noise.stop, noise_job)
     try:
         noise_lines = noise_budget(noise.join(noise_job), corner, cold, filters, params_dir)
     except (ValueError, KeyError, OSError) as error:

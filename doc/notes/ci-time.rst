@@ -293,3 +293,23 @@ CPU time). Alone on the machine the same commit took 21.5 minutes and
 143 CPU-minutes, with the model bench at 12.1 to 12.6 minutes a corner and the
 logic bench at 130 s of CPU time, so only the logic bench stays over its
 budget.
+
+Model bench past its time-out on a slower machine
+-------------------------------------------------
+
+The clean-clone CI run of commit 525c99a, alone on the machine, failed: the
+model bench had not ended within its 30-minute time-out at any corner, so
+every row of the model bench had no value (SIGNOFF FAIL, sign-off's spec
+check 52.5 minutes). The same code had taken 14.3 to 16.0 minutes a corner in
+the run of commit 18f2452. The fit alone took 12.4 to 13.0 minutes (its ring
+deck 433 s at typ), the Icarus runs ended about 22 minutes in, and the noise
+decks, run after them one process at a time, were still running at 30
+minutes. The loop bench took 33 to 37 minutes a corner in the same run. The
+machine ran the same decks about twice as slowly as in the earlier runs;
+nothing else ran beside it.
+
+Change: the noise decks need neither the fit nor the model, so the bench
+starts them first and they run beside the fit and the Icarus runs, as in the
+first version of the bench. Each model bench then holds two processes for
+the noise decks' length, which sign-off counts as one core. No deck, corner,
+temperature or row is dropped, and the time-out is unchanged.
